@@ -1,0 +1,179 @@
+"""The differential cascode core: common-source pair under the cascode pair, each in its own ring."""
+
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from . import layers
+from .devices import PairSpec, pair_fingers
+from .tiler import (METAL_OVER_VIA, RING_WIDTH, VIA, VIA_SPACE, Row, Shapes, centred_positions,
+                    cut_box, grid, guard_ring, nm, via_array)
+
+PORTS = ["gp", "gn", "vg2", "dp", "dn", "vss"]
+PROBES = ["d1p", "d1n"]
+
+NODE_LINE = 600          # Metal3 width of the cascode node lines
+NODE_PITCH = 1000
+OUTPUT_LINE = 1200
+INPUT_LINE = 600
+PIN = 500
+
+
+@dataclass
+class Built:
+    layout: db.Layout
+    cell: db.Cell
+    fingers: list
+    pins: dict = field(default_factory=dict)       # net -> (metal name, box)
+    probes: dict = field(default_factory=dict)
+
+
+def pair_specs(design):
+    source, upper = design.common_source, design.cascode
+    common_source = PairSpec("cs", source.device, source.fingers, source.finger_um, source.length_um,
+                             a={"gate": "gp", "drain": "d1p", "source": "vss"},
+                             b={"gate": "gn", "drain": "d1n", "source": "vss"})
+    cascode = PairSpec("cas", upper.device, upper.fingers, upper.finger_um, upper.length_um,
+                       a={"gate": "vg2", "drain": "dp", "source": "d1p"},
+                       b={"gate": "vg2", "drain": "dn", "source": "d1n"})
+    return common_source, cascode
+
+
+def device_list(design):
+    common_source, cascode = pair_specs(design)
+    return pair_fingers(common_source) + pair_fingers(cascode)
+
+
+def via_row(shapes, layer, box):
+    """Vias along a narrow rail, centred across it, with endcap room at both ends."""
+    y = box.center().y
+    for x in centred_positions(box.left + METAL_OVER_VIA, box.right - METAL_OVER_VIA, VIA, VIA + VIA_SPACE):
+        shapes.add(layer, cut_box(x, y, VIA))
+
+
+def shifted(box, dx, dy):
+    return box.moved(db.Vector(dx, dy))
+
+
+def build(design):
+    common_source, cascode = pair_specs(design)
+    lower_fingers = pair_fingers(common_source)
+    upper_fingers = pair_fingers(cascode)
+    lower = Row(lower_fingers, ["vss", "d1n", "d1p"], thick_oxide=False, shared="source")
+    upper = Row(upper_fingers, ["d1p", "d1n", "dp", "dn"], thick_oxide=True, shared="source")
+    shapes = Shapes()
+
+    # PLACEMENT
+    lower_left, lower_right = lower.span
+    lower_dx = grid(-(lower_left + lower_right) / 2)
+    lower.shapes.merge_into(shapes, db.Vector(lower_dx, 0))
+    lower_inner = shifted(lower.ring_box(), lower_dx, 0)
+    lower_outer = lower_inner.enlarged(RING_WIDTH, RING_WIDTH)
+
+    upper_left, upper_right = upper.span
+    upper_dx = grid(-(upper_left + upper_right) / 2)
+    upper_inner_local = upper.ring_box()
+    upper_dy = lower_outer.top - upper_inner_local.bottom
+    upper.shapes.merge_into(shapes, db.Vector(upper_dx, upper_dy))
+    upper_inner = shifted(upper_inner_local, upper_dx, upper_dy)
+    upper_outer = upper_inner.enlarged(RING_WIDTH, RING_WIDTH)
+
+    # GUARD RINGS
+    # The two rings share one side; only the wider ring contacts it.
+    lower_wider = lower_outer.width() > upper_outer.width()
+    guard_ring(shapes, lower_inner, skip_sides=() if lower_wider else ("top",))
+    guard_ring(shapes, upper_inner, skip_sides=("bottom",) if lower_wider else ())
+
+    # DUMMIES TO THE RINGS
+    for row, dx, dy, inner in ((lower, lower_dx, 0, lower_inner), (upper, upper_dx, upper_dy, upper_inner)):
+        for bar in row.dummy_bars:
+            bar = shifted(bar, dx, dy)
+            if bar.center().x < 0:
+                shapes.add(layers.METAL1, db.Box(inner.left, bar.bottom, bar.right, bar.top))
+            else:
+                shapes.add(layers.METAL1, db.Box(bar.left, bar.bottom, inner.right, bar.top))
+
+    # COMMON SOURCE TO THE RING
+    strap = shifted(lower.straps["vss"], lower_dx, 0)
+    shapes.add(layers.METAL2, db.Box(lower_outer.left, strap.bottom, lower_outer.right, strap.top))
+    for left, right in ((lower_outer.left, lower_inner.left), (lower_inner.right, lower_outer.right)):
+        via_array(shapes, layers.VIA1, db.Box(left, strap.bottom, right, strap.top))
+
+    # CASCODE NODE
+    lower_straps = {net: shifted(box, lower_dx, 0) for net, box in lower.straps.items()}
+    upper_straps = {net: shifted(box, upper_dx, upper_dy) for net, box in upper.straps.items()}
+    room = lower_straps["d1p"].width()
+    if room >= 4 * NODE_PITCH:
+        order = ["d1p", "d1n", "d1n", "d1p"]
+    else:
+        order = ["d1p", "d1n"]
+    probes = {}
+    for index, net in enumerate(order):
+        x = grid((index - (len(order) - 1) / 2) * NODE_PITCH)
+        line = db.Box(x - NODE_LINE // 2, lower_straps[net].bottom, x + NODE_LINE // 2, upper_straps[net].top)
+        shapes.add(layers.METAL3, line)
+        for strap in (lower_straps[net], upper_straps[net]):
+            via_array(shapes, layers.VIA2, line & strap)
+        probes.setdefault(net, ("Metal3", line))
+
+    # OUTPUTS
+    top = upper_outer.top
+    pins = {}
+    for net, sign in (("dp", -1), ("dn", 1)):
+        x = grid(sign * (len(order) / 2 * NODE_PITCH + OUTPUT_LINE))
+        strap = upper_straps[net]
+        line = db.Box(x - OUTPUT_LINE // 2, strap.bottom, x + OUTPUT_LINE // 2, top)
+        shapes.add(layers.METAL3, line)
+        via_array(shapes, layers.VIA2, line & strap)
+        pins[net] = ("Metal3", db.Box(line.left, top - PIN, line.right, top))
+
+    # INPUTS
+    bottom = lower_outer.bottom
+    for net, sign in (("gp", -1), ("gn", 1)):
+        rail = shifted(lower.rails[net], lower_dx, 0)
+        x = grid(sign * NODE_PITCH)
+        line = db.Box(x - INPUT_LINE // 2, bottom, x + INPUT_LINE // 2, rail.top)
+        shapes.add(layers.METAL2, line)
+        via_row(shapes, layers.VIA1, line & rail)
+        pins[net] = ("Metal2", db.Box(line.left, bottom, line.right, bottom + PIN))
+
+    # CASCODE GATE
+    rail = shifted(upper.rails["vg2"], upper_dx, upper_dy)
+    left = min(lower_outer.left, upper_outer.left)
+    line = db.Box(left, rail.bottom, rail.left + 2 * PIN, rail.top)
+    shapes.add(layers.METAL2, line)
+    via_row(shapes, layers.VIA1, db.Box(rail.left, rail.bottom, line.right, rail.top))
+    pins["vg2"] = ("Metal2", db.Box(left, line.bottom, left + PIN, line.top))
+
+    # SUBSTRATE
+    pins["vss"] = ("Metal1", db.Box(lower_outer.left, bottom, lower_outer.left + RING_WIDTH, bottom + 2 * PIN))
+
+    # CELL
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(design.cell)
+    extent = shapes.bbox()
+    origin = db.Vector(-extent.left, -extent.bottom)
+    for layer, items in shapes.boxes.items():
+        region = db.Region()
+        for item in items:
+            region.insert(item)
+        region.merge()
+        cell.shapes(layout.layer(*layer)).insert(region.moved(origin))
+
+    placed = {}
+    for net, (metal, box) in pins.items():
+        box = box.moved(origin)
+        drawing, pin_layer, text_layer = layers.METALS[metal]
+        cell.shapes(layout.layer(*pin_layer)).insert(box)
+        cell.shapes(layout.layer(*text_layer)).insert(db.Text(net, db.Trans(box.center() - db.Point(0, 0))))
+        placed[net] = (metal, box)
+    probe_boxes = {}
+    for net, (metal, box) in probes.items():
+        box = box.moved(origin)
+        text_layer = layers.METALS[metal][2]
+        cell.shapes(layout.layer(*text_layer)).insert(db.Text(net, db.Trans(box.center() - db.Point(0, 0))))
+        probe_boxes[net] = (metal, box)
+    cell.shapes(layout.layer(*layers.PR_BOUNDARY)).insert(extent.moved(origin))
+
+    return Built(layout, cell, lower_fingers + upper_fingers, placed, probe_boxes)

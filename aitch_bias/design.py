@@ -1,0 +1,116 @@
+"""Design files: reading and checking designs/NAME.toml."""
+
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+GRID_UM = 0.005
+
+DEVICES = {
+    "sg13_lv_nmos": {"min_length_um": 0.13, "thick_oxide": False},
+    "sg13_hv_nmos": {"min_length_um": 0.45, "thick_oxide": True},
+}
+
+
+class DesignError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Pair:
+    device: str
+    width_um: float      # per side
+    finger_um: float
+    length_um: float
+
+    @property
+    def fingers(self):
+        return round(self.width_um / self.finger_um)
+
+    @property
+    def thick_oxide(self):
+        return DEVICES[self.device]["thick_oxide"]
+
+
+@dataclass(frozen=True)
+class CascodeCore:
+    cell: str
+    common_source: Pair
+    cascode: Pair
+    ratio: float
+
+
+def on_grid(value):
+    return abs(value / GRID_UM - round(value / GRID_UM)) < 1e-6
+
+
+def _number(table, key, where):
+    if key not in table:
+        raise DesignError(f"{where}: '{key}' is missing")
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise DesignError(f"{where}: '{key}' must be a number, not {value!r}")
+    if value <= 0:
+        raise DesignError(f"{where}: '{key}' must be positive, not {value}")
+    return float(value)
+
+
+def _pair(table, where, width_um):
+    if not isinstance(table, dict):
+        raise DesignError(f"{where}: the table is missing")
+    device = table.get("device")
+    if device not in DEVICES:
+        raise DesignError(f"{where}: unknown device {device!r}; the kit has {', '.join(DEVICES)}")
+    finger = _number(table, "finger_um", where)
+    length = _number(table, "length_um", where)
+    for name, value in (("finger_um", finger), ("length_um", length), ("width", width_um)):
+        if not on_grid(value):
+            raise DesignError(f"{where}: {name} {value} um is off the {GRID_UM} um grid")
+    if length < DEVICES[device]["min_length_um"] - 1e-9:
+        raise DesignError(f"{where}: length {length} um is below the {device} minimum "
+                          f"of {DEVICES[device]['min_length_um']} um")
+    if finger < 0.3:
+        raise DesignError(f"{where}: finger {finger} um is too narrow for a source/drain contact")
+    count = width_um / finger
+    if abs(count - round(count)) > 1e-6:
+        raise DesignError(f"{where}: width {width_um} um is not a whole number of {finger} um fingers")
+    if round(count) % 2:
+        raise DesignError(f"{where}: {round(count)} fingers a side; an ABBA pair needs an even count")
+    return Pair(device, width_um, finger, length)
+
+
+def load_cascode_core(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise DesignError(f"{path}: cannot read the design file ({error.strerror})") from None
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError(f"{path}: not a valid TOML file ({error})") from None
+
+    kit = data.get("kit")
+    if kit != KIT:
+        raise DesignError(f"{path}: unknown kit {kit!r}; only {KIT} is installed")
+    cell = data.get("cell")
+    if not isinstance(cell, str) or not cell.isidentifier():
+        raise DesignError(f"{path}: 'cell' must be a plain name, not {cell!r}")
+
+    source = data.get("common_source")
+    if not isinstance(source, dict):
+        raise DesignError(f"{path}: [common_source] is missing")
+    width = _number(source, "width_um", f"{path} [common_source]")
+    common_source = _pair(source, f"{path} [common_source]", width)
+
+    upper = data.get("cascode")
+    if not isinstance(upper, dict):
+        raise DesignError(f"{path}: [cascode] is missing")
+    ratio = _number(upper, "ratio", f"{path} [cascode]")
+    cascode = _pair(upper, f"{path} [cascode]", width * ratio)
+
+    if common_source.thick_oxide or not cascode.thick_oxide:
+        raise DesignError(f"{path}: the common-source pair must be thin oxide and the cascode thick oxide")
+    return CascodeCore(cell, common_source, cascode, ratio)

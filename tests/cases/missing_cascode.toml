@@ -1,0 +1,8 @@
+cell = "cascode_core"
+kit = "ihp-sg13g2"
+
+[common_source]
+device = "sg13_lv_nmos"
+width_um = 16.0
+finger_um = 4.0
+length_um = 0.13

@@ -1,0 +1,14 @@
+cell = "cascode_core"
+kit = "nokit"
+
+[common_source]
+device = "sg13_lv_nmos"
+width_um = 16.0
+finger_um = 4.0
+length_um = 0.13
+
+[cascode]
+device = "sg13_hv_nmos"
+ratio = 2
+finger_um = 4.0
+length_um = 0.45

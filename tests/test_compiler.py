@@ -1,0 +1,153 @@
+import re
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from aitch_bias import cli
+from aitch_bias.compiler import cascode_core, layers
+from aitch_bias.compiler.devices import PairSpec, abba_order, pair_fingers
+from aitch_bias.design import DesignError, load_cascode_core
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+DESIGN = ROOT / "designs" / "cascode_core.toml"
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    out = tmp_path_factory.mktemp("build")
+    assert cli.main(["build", str(DESIGN), "--out", str(out)]) == 0
+    return out
+
+
+# ABBA ORDER
+@pytest.mark.parametrize("fingers, pattern", [
+    (2, "ABBA"),
+    (4, "ABBAABBA"),
+    (6, "ABBAABBAABBA"),
+])
+def test_abba_order_and_dummies(fingers, pattern):
+    spec = PairSpec("cs", "sg13_lv_nmos", fingers, 4.0, 0.13,
+                    a={"gate": "gp", "drain": "d1p", "source": "vss"},
+                    b={"gate": "gn", "drain": "d1n", "source": "vss"})
+    placed = pair_fingers(spec)
+    assert "".join(abba_order(fingers)) == pattern
+    assert [f.role for f in placed] == ["dummy"] + list(pattern) + ["dummy"]
+    assert sum(f.dummy for f in placed) == 2
+    for finger in placed:
+        if finger.dummy:
+            assert {finger.gate, finger.drain, finger.source, finger.bulk} == {"vss"}
+
+    # Both devices share one centroid
+    centre = {role: sum(i for i, r in enumerate(pattern) if r == role) / fingers for role in "AB"}
+    assert centre["A"] == centre["B"]
+
+
+@pytest.mark.parametrize("fingers", [0, 1, 3])
+def test_abba_refuses_odd_or_empty(fingers):
+    with pytest.raises(ValueError):
+        abba_order(fingers)
+
+
+# NETLIST AGAINST GDS
+def gates_in(gds):
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    region = lambda layer: db.Region(top.begin_shapes_rec(layout.layer(*layer)))
+    gates = region(layers.GATPOLY) & region(layers.ACTIV)
+    oxide = region(layers.THICKGATEOX)
+    found = []
+    for polygon in gates.each_merged():
+        box = polygon.bbox()
+        thick = not db.Region(polygon).inside(oxide).is_empty()
+        found.append(("sg13_hv_nmos" if thick else "sg13_lv_nmos",
+                      round(box.height() * layout.dbu, 3), round(box.width() * layout.dbu, 3)))
+    return sorted(found)
+
+
+def instances_in(netlist):
+    found = []
+    for line in netlist.read_text().splitlines():
+        if not line.lower().startswith("x"):
+            continue
+        fields = line.split()
+        assert "m=" not in line
+        params = dict(field.split("=") for field in fields[6:])
+        assert params["ng"] == "1" and params["rfmode"] == "1"
+        found.append((fields[5], float(params["w"].rstrip("u")), float(params["l"].rstrip("u"))))
+    return sorted(found)
+
+
+def test_netlist_and_gds_agree(built):
+    design = load_cascode_core(DESIGN)
+    fingers = cascode_core.device_list(design)
+    in_gds = gates_in(built / "gds" / "cascode_core.gds")
+    in_netlist = instances_in(built / "cells" / "cascode_core.spice")
+    listed = sorted((f.model, f.width_um, f.length_um) for f in fingers)
+    real = sorted((f.model, f.width_um, f.length_um) for f in fingers if not f.dummy)
+
+    assert in_gds == listed
+    assert in_netlist == real
+    assert len(real) == 2 * (design.common_source.fingers + design.cascode.fingers)
+
+
+def test_committed_schematic_is_current(built):
+    assert (ROOT / "cells" / "cascode_core.spice").read_text() == \
+        (built / "cells" / "cascode_core.spice").read_text()
+
+
+# LEF AGAINST GDS LABELS
+def test_lef_pins_match_gds_labels(built):
+    text = (built / "lef" / "cascode_core.lef").read_text()
+    pins = {}
+    for name, body in re.findall(r"^  PIN (\w+)\n(.*?)^  END \1", text, re.S | re.M):
+        metal = re.search(r"LAYER (\w+) ;", body).group(1)
+        rect = [float(value) for value in re.search(r"RECT ([\d. ]+) ;", body).group(1).split()]
+        pins[name] = (metal, rect)
+    assert sorted(pins) == sorted(cascode_core.PORTS)
+
+    layout = db.Layout()
+    layout.read(str(built / "gds" / "cascode_core.gds"))
+    top = layout.top_cell()
+    labels = {}
+    for metal, (drawing, pin, text_layer) in layers.METALS.items():
+        for shape in top.shapes(layout.layer(*text_layer)).each():
+            point = shape.text.trans.disp
+            labels.setdefault(shape.text.string, []).append((metal, point.x * layout.dbu, point.y * layout.dbu))
+
+    for name, (metal, (left, bottom, right, top_edge)) in pins.items():
+        assert any(label_metal == metal and left <= x <= right and bottom <= y <= top_edge
+                   for label_metal, x, y in labels[name]), name
+    for probe in cascode_core.PROBES:
+        assert probe in labels
+
+    size = re.search(r"SIZE ([\d.]+) BY ([\d.]+) ;", text)
+    box = top.bbox()
+    assert float(size.group(1)) == pytest.approx(box.width() * layout.dbu)
+    assert float(size.group(2)) == pytest.approx(box.height() * layout.dbu)
+
+
+# BAD DESIGN FILES
+@pytest.mark.parametrize("case, message", [
+    ("nokit.toml", "unknown kit 'nokit'"),
+    ("garbled.toml", "not a valid TOML file"),
+    ("odd_fingers.toml", "needs an even count"),
+    ("missing_cascode.toml", "[cascode] is missing"),
+    ("absent.toml", "cannot read the design file"),
+])
+def test_bad_design_writes_nothing(tmp_path, capsys, case, message):
+    out = tmp_path / "out"
+    assert cli.main(["build", str(CASES / case), "--out", str(out)]) == 2
+    assert message in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_design_limits():
+    design = load_cascode_core(DESIGN)
+    assert design.common_source.fingers == 4 and design.cascode.fingers == 8
+    with pytest.raises(DesignError, match="below the sg13_hv_nmos minimum"):
+        from aitch_bias.design import _pair
+        _pair({"device": "sg13_hv_nmos", "finger_um": 4.0, "length_um": 0.445}, "test", 8.0)
+    _pair({"device": "sg13_hv_nmos", "finger_um": 4.0, "length_um": 0.45}, "test", 8.0)
