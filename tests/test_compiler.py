@@ -103,9 +103,9 @@ def test_lef_pins_match_gds_labels(built):
     text = (built / "lef" / "cascode_core.lef").read_text()
     pins = {}
     for name, body in re.findall(r"^  PIN (\w+)\n(.*?)^  END \1", text, re.S | re.M):
-        metal = re.search(r"LAYER (\w+) ;", body).group(1)
-        rect = [float(value) for value in re.search(r"RECT ([\d. ]+) ;", body).group(1).split()]
-        pins[name] = (metal, rect)
+        ports = re.findall(r"LAYER (\w+) ;\s+RECT ([\d. ]+) ;", body)
+        assert ports, name
+        pins[name] = [(metal, [float(value) for value in rect.split()]) for metal, rect in ports]
     assert sorted(pins) == sorted(cascode_core.PORTS)
 
     layout = db.Layout()
@@ -117,9 +117,11 @@ def test_lef_pins_match_gds_labels(built):
             point = shape.text.trans.disp
             labels.setdefault(shape.text.string, []).append((metal, point.x * layout.dbu, point.y * layout.dbu))
 
-    for name, (metal, (left, bottom, right, top_edge)) in pins.items():
-        assert any(label_metal == metal and left <= x <= right and bottom <= y <= top_edge
-                   for label_metal, x, y in labels[name]), name
+    for name, ports in pins.items():
+        for metal, (left, bottom, right, top_edge) in ports:
+            assert any(label_metal == metal and left <= x <= right and bottom <= y <= top_edge
+                       for label_metal, x, y in labels[name]), name
+    assert sorted(label for label in labels if label not in cascode_core.PROBES) == sorted(pins)
     for probe in cascode_core.PROBES:
         assert probe in labels
 

@@ -24,7 +24,7 @@ class Built:
     layout: db.Layout
     cell: db.Cell
     fingers: list
-    pins: dict = field(default_factory=dict)       # net -> (metal name, box)
+    pins: dict = field(default_factory=dict)       # net -> [(metal name, box)]
     probes: dict = field(default_factory=dict)
 
 
@@ -59,8 +59,10 @@ def build(design):
     common_source, cascode = pair_specs(design)
     lower_fingers = pair_fingers(common_source)
     upper_fingers = pair_fingers(cascode)
-    lower = Row(lower_fingers, ["vss", "d1n", "d1p"], thick_oxide=False, shared="source")
-    upper = Row(upper_fingers, ["d1p", "d1n", "dp", "dn"], thick_oxide=True, shared="source")
+    lower = Row(lower_fingers, ["d1p", "vss", "d1n"], thick_oxide=False, shared="source")
+    # A grounded strap parts the cascode node straps from the drain straps.
+    upper = Row(upper_fingers, ["d1p", "d1n", "shield", "dp", "dn"], thick_oxide=True, shared="source",
+                shields=["shield"])
     shapes = Shapes()
 
     # PLACEMENT
@@ -93,11 +95,20 @@ def build(design):
             else:
                 shapes.add(layers.METAL1, db.Box(bar.left, bar.bottom, inner.right, bar.top))
 
-    # COMMON SOURCE TO THE RING
-    strap = shifted(lower.straps["vss"], lower_dx, 0)
-    shapes.add(layers.METAL2, db.Box(lower_outer.left, strap.bottom, lower_outer.right, strap.top))
+    # COMMON SOURCE
+    # The source strap runs out to both cell edges and carries the vss pins, so that the
+    # source current reaches ground without passing along the thin ring.
+    source_strap = shifted(lower.straps["vss"], lower_dx, 0)
+    left_edge = min(lower_outer.left, upper_outer.left)
+    right_edge = max(lower_outer.right, upper_outer.right)
+    shapes.add(layers.METAL2, db.Box(left_edge, source_strap.bottom, right_edge, source_strap.top))
     for left, right in ((lower_outer.left, lower_inner.left), (lower_inner.right, lower_outer.right)):
-        via_array(shapes, layers.VIA1, db.Box(left, strap.bottom, right, strap.top))
+        via_array(shapes, layers.VIA1, db.Box(left, source_strap.bottom, right, source_strap.top))
+
+    shield = shifted(upper.straps["shield"], upper_dx, upper_dy)
+    shapes.add(layers.METAL2, db.Box(upper_outer.left, shield.bottom, upper_outer.right, shield.top))
+    for left, right in ((upper_outer.left, upper_inner.left), (upper_inner.right, upper_outer.right)):
+        via_array(shapes, layers.VIA1, db.Box(left, shield.bottom, right, shield.top))
 
     # CASCODE NODE
     lower_straps = {net: shifted(box, lower_dx, 0) for net, box in lower.straps.items()}
@@ -125,7 +136,7 @@ def build(design):
         line = db.Box(x - OUTPUT_LINE // 2, strap.bottom, x + OUTPUT_LINE // 2, top)
         shapes.add(layers.METAL3, line)
         via_array(shapes, layers.VIA2, line & strap)
-        pins[net] = ("Metal3", db.Box(line.left, top - PIN, line.right, top))
+        pins[net] = [("Metal3", db.Box(line.left, top - PIN, line.right, top))]
 
     # INPUTS
     bottom = lower_outer.bottom
@@ -135,7 +146,7 @@ def build(design):
         line = db.Box(x - INPUT_LINE // 2, bottom, x + INPUT_LINE // 2, rail.top)
         shapes.add(layers.METAL2, line)
         via_row(shapes, layers.VIA1, line & rail)
-        pins[net] = ("Metal2", db.Box(line.left, bottom, line.right, bottom + PIN))
+        pins[net] = [("Metal2", db.Box(line.left, bottom, line.right, bottom + PIN))]
 
     # CASCODE GATE
     rail = shifted(upper.rails["vg2"], upper_dx, upper_dy)
@@ -143,10 +154,11 @@ def build(design):
     line = db.Box(left, rail.bottom, rail.left + 2 * PIN, rail.top)
     shapes.add(layers.METAL2, line)
     via_row(shapes, layers.VIA1, db.Box(rail.left, rail.bottom, line.right, rail.top))
-    pins["vg2"] = ("Metal2", db.Box(left, line.bottom, left + PIN, line.top))
+    pins["vg2"] = [("Metal2", db.Box(left, line.bottom, left + PIN, line.top))]
 
     # SUBSTRATE
-    pins["vss"] = ("Metal1", db.Box(lower_outer.left, bottom, lower_outer.left + RING_WIDTH, bottom + 2 * PIN))
+    pins["vss"] = [("Metal2", db.Box(left_edge, source_strap.bottom, left_edge + 2 * PIN, source_strap.top)),
+                   ("Metal2", db.Box(right_edge - 2 * PIN, source_strap.bottom, right_edge, source_strap.top))]
 
     # CELL
     layout = db.Layout()
@@ -162,17 +174,18 @@ def build(design):
         cell.shapes(layout.layer(*layer)).insert(region.moved(origin))
 
     placed = {}
-    for net, (metal, box) in pins.items():
-        box = box.moved(origin)
-        drawing, pin_layer, text_layer = layers.METALS[metal]
-        cell.shapes(layout.layer(*pin_layer)).insert(box)
-        cell.shapes(layout.layer(*text_layer)).insert(db.Text(net, db.Trans(box.center() - db.Point(0, 0))))
-        placed[net] = (metal, box)
+    for net, ports in pins.items():
+        for metal, box in ports:
+            box = box.moved(origin)
+            drawing, pin_layer, text_layer = layers.METALS[metal]
+            cell.shapes(layout.layer(*pin_layer)).insert(box)
+            cell.shapes(layout.layer(*text_layer)).insert(db.Text(net, db.Trans(box.center().to_v())))
+            placed.setdefault(net, []).append((metal, box))
     probe_boxes = {}
     for net, (metal, box) in probes.items():
         box = box.moved(origin)
         text_layer = layers.METALS[metal][2]
-        cell.shapes(layout.layer(*text_layer)).insert(db.Text(net, db.Trans(box.center() - db.Point(0, 0))))
+        cell.shapes(layout.layer(*text_layer)).insert(db.Text(net, db.Trans(box.center().to_v())))
         probe_boxes[net] = (metal, box)
     cell.shapes(layout.layer(*layers.PR_BOUNDARY)).insert(extent.moved(origin))
 

@@ -26,17 +26,16 @@ def lef(built, directions):
              f"  SIZE {extent.width() * dbu:.3f} BY {extent.height() * dbu:.3f} ;"]
 
     pin_regions = {}
-    for net, (metal, box) in built.pins.items():
+    for net, ports in built.pins.items():
         use = "GROUND" if net == "vss" else "SIGNAL"
-        lines += [f"  PIN {net}",
-                  f"    DIRECTION {directions[net]} ;",
-                  f"    USE {use} ;",
-                  "    PORT",
-                  f"      LAYER {metal} ;",
-                  f"        {_rect_line((box.left * dbu, box.bottom * dbu, box.right * dbu, box.top * dbu))}",
-                  "    END",
-                  f"  END {net}"]
-        pin_regions.setdefault(metal, db.Region()).insert(box)
+        lines += [f"  PIN {net}", f"    DIRECTION {directions[net]} ;", f"    USE {use} ;"]
+        for metal, box in ports:
+            lines += ["    PORT",
+                      f"      LAYER {metal} ;",
+                      f"        {_rect_line((box.left * dbu, box.bottom * dbu, box.right * dbu, box.top * dbu))}",
+                      "    END"]
+            pin_regions.setdefault(metal, db.Region()).insert(box)
+        lines.append(f"  END {net}")
 
     lines.append("  OBS")
     for metal, (drawing, _pin, _text) in layers.METALS.items():

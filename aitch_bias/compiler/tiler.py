@@ -120,7 +120,7 @@ class Gate:
 class Row:
     """One common-centroid pair: fingers in one line, straps on Metal2 over the active."""
 
-    def __init__(self, fingers, strap_order, thick_oxide, shared="source"):
+    def __init__(self, fingers, strap_order, thick_oxide, shared="source", shields=()):
         self.fingers = fingers
         self.thick_oxide = thick_oxide
         self.width = nm(fingers[0].width_um)
@@ -132,6 +132,7 @@ class Row:
         self.rails = {}
         self.dummy_bars = []
         self.shared = shared
+        self.shields = tuple(shields)
         self._place()
         self._draw_diffusion()
         self._draw_gates()
@@ -269,7 +270,7 @@ class Row:
     # METAL2 STRAPS
     def _draw_straps(self, order):
         real_nets = {column.net for column in self.columns if not column.dummy}
-        if set(order) != real_nets:
+        if set(order) - set(self.shields) != real_nets or len(set(order)) != len(order):
             raise ValueError(f"strap order {order} does not match the diffusion nets {sorted(real_nets)}")
         count = len(order)
         room = self.metal_top - self.metal_bottom
