@@ -226,3 +226,16 @@ def test_gds_without_devices_fails(tmp_path, capsys):
     code, out, err = run(capsys, write(layout, tmp_path))
     assert code != 0
     assert "no MOS device" in err and "PASS" not in out
+
+
+@pytest.mark.parametrize("window, fails", [(10.5, False), (13.5, True)])
+def test_tie_reach_either_side_of_the_limit(tmp_path, capsys, window, fails):
+    # A stretch of the top side without contacts; its middle lies about half the
+    # window from the nearest contact, so 10.5 um stays within 6 um and 13.5 um does not.
+    layout, top = new_layout()
+    finger(top, 2.0, 2.5)
+    ring(top, 0.0, 0.0, 20.0, 5.0, bare=(4.0, 4.5, 4.0 + window, 5.0))
+
+    code, out, _ = run(capsys, write(layout, tmp_path))
+    assert ("from a contact (LU.d1)" in out) == fails
+    assert code == (1 if fails else 0), out

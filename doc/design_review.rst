@@ -1,0 +1,101 @@
+Design review
+=============
+
+This is the project's own table of the findings F1 to F9 of the design review of the architecture. Each row gives the case that failed, the fix that the architecture took, and the test or run that covers the fix today or the part that will cover it. Cases found after the review are kept in their own table below it.
+
+Today only the cell cascode_core (the differential common-source and cascode pairs, without bias network) is built, and it goes through DRC, LVS, extraction and LEF with ``signoff``. Our own guard ring rule (``make check-guard``) and its planted fault run on it, and a 5 ns, 24 GHz transient of the extracted core has been timed.
+
+.. list-table:: Findings of the design review
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - F1
+     - critical
+     - Mb1 wired as a follower from Vcont (at most 2.5 V) into VG2 cannot lift VG2 above about 1.9 V as an lv device, or 1.5 V as an hv device. Gain at the quiescent point, where S21 is judged, needs VG2 of at least 2.2 V.
+     - Mb1 injects its current into VG1. VG2 is fed from VDD through a large R2 and tied to VG1 through R3.
+     - Not yet covered. The dc bench will hold VG2 to 2.2 V or more in the vg2_quiescent row at every corner, and once at each crossing, when pa_driver and the benches are built.
+   * - F2
+     - critical
+     - The sweep compared each bias pair with its own small-signal gain. Every pair passes that test at low drive, so the lowest bias on the grid wins and S21 is then taken close to cut-off.
+     - A single reference G0, the gain at the quiescent bias chosen by sizing, with the gain window around it. The first point of the curve is pinned to the quiescent bias.
+     - Not yet covered. The sweep will carry the unit cases (a low-bias pair 3 dB under G0, which must be rejected, and pairs at the window edge), and the benches will run sparam on the fitted network. Case R2 below narrows the window.
+   * - F3
+     - critical
+     - With 60 RF fingers a time point costs about 3.85 ms on one core. A staircase long enough for the bias to settle is about 216,000 points, or 14 to 26 minutes a run, and the power runs of CI would need some 97 minutes on two cores.
+     - The first extracted netlist is timed before the power bench is written. The staircase is short and rising with a fast-attack network, CI runs 3 Monte Carlo samples on the power rows and driver_mc runs 40, and a power run is held to 6 minutes and the whole sign-off to 40 minutes on two cores.
+     - Started. The first timing, a 5 ns, 24 GHz transient of the extracted cascode_core in the study Transient cost of the extracted cascode core, is the start of its coverage. The timing of the whole ``signoff run`` on two cores, to be written in the datasheet, is not yet covered.
+   * - F4
+     - critical
+     - A filter on Vbias would carry the network current. At a 0.1 V drop its resistor is only about 1.47 kΩ, and a 125 kHz pole then needs 0.87 to 1.07 nF of MIM, three to four times the MIM area allowed on a whole chip.
+     - Only nodes that carry no DC current are filtered (Vcont, and VG2 through a large R2). A long, saturated Mb1 rejects ripple on its drain. The compiler fails a block with more than 40,000 µm² of MIM.
+     - Not yet covered. pa_driver will bring the compiler's MIM area check, with a case just past 40,000 µm², and the DRC of the bias network. The benches will run psrr at every corner.
+   * - F5
+     - major
+     - The old budget gave one path −26 dB and the Vcont path 6 dB less, but both filters are far above their poles at 1 MHz, so the paths add in phase. The sum is −22.6 dB typical and −20.2 dB with bcs passives.
+     - Each path is budgeted at −32 dB at its worst corner, from ``ac`` runs of the network. Case R4 below raises this to −36 dB with bcs passives at 85 °C.
+     - Not yet covered. Once the fit has built the network, the benches will run psrr at every corner and crossing, and each path alone against a hand calculation within 1 dB.
+   * - F6
+     - major
+     - Rollett k was taken at the quiescent bias only, although the network raises VG1 under drive (gm from 6.5 to 11.2 mS between 0.8 and 1.3 V at ff, −40 °C). The common-mode check started at equilibrium with no stimulus, so an unstable common-mode loop would have passed.
+     - k_min_high, with VG1 and VG2 forced to the top of the curve, and a kick bench that drives both gates with an in-phase 10 ps pulse, judged by a decay ratio.
+     - Not yet covered. The benches will carry the kick bench, its copy with a negative resistance on the common-mode node (which must fail while the clean bench passes), and k_min_high once the fit gives the top of the curve. Case R5 below adds late windows and a run at the raised bias.
+   * - F7
+     - major
+     - Sizing simulated one merged instance per device (ng equal to W over the finger width), while ``signoff`` simulates extracted RF devices finger by finger. In the RF model 10 µm of per-finger device has 23.4 fF of gate capacitance against 17.1 fF merged, and f_T at 1 µm fingers falls from 55 to 40 GHz.
+     - The tool simulates one ng = 1 instance per finger, as the compiler draws it.
+     - Partly covered. The compiler writes one ``ng=1``, ``rfmode=1`` instance per finger in the schematic (cells/cascode_core.spice), and LVS compares it with the layout. The sparam comparison it needs, ``signoff sim`` with ``--schematic`` against the extracted netlist at tt within 0.3 dB, is not yet covered and comes with sizing and the benches. The transient cost study already finds the extracted gate capacitance 25% below the schematic's, which that comparison will have to settle.
+   * - F8
+     - major
+     - Doubling the length of Mb1 moves VG1 by only 15 to 34 mV, inside the 50 mV of the bias-curve row. The half-width cascode fault was aimed at S21, which may fail at ss anyway, so neither fault could show a catch.
+     - bias_match holds the extracted network to the fit record within 10 mV at tt. The cascode fault is aimed at spec:p1db once a run shows it failing there, and a fault that is not caught is listed as a miss.
+     - Not yet covered. The fit will carry the unit cases at 9 and 11 mV in both orders and a garbled record, and pa_driver the ``[[fault]]`` runs of both patches.
+   * - F9
+     - major
+     - The feasibility figure of 5.8 dB at ss was taken at VG2 = 2.5 V with merged devices and the capped Q and k of the transformer model. With F1 and F7 it falls to about 4.2 dB at most, 3.8 dB or more short, and the planned neutralisation of Cgd of the common-source pair acted where the cascode already isolates.
+     - The attempts act at the cascode node, in order: the sized stage, a series inductance from the common-source drain to the cascode source, and a shunt resonance at the cascode node. Each is recorded.
+     - Not yet covered. Sizing and pa_driver will give the stage, and the benches will run sparam at ss on the extracted netlist for each attempt, kept as the record of the gap if none closes it.
+
+Cases from a second reading of the plan
+---------------------------------------
+
+These five cases were found by reading the plan a second time, before any of the parts they concern existed. We checked each with the shortest deck that shows it, using the kit's models, and every one held. The decks, their commands and what they printed are in the study Review cases: runs and figures. The rules adopted are written into the description of each part in Bench and tool rules.
+
+.. list-table:: Cases from a second reading of the plan
+   :header-rows: 1
+   :widths: 5 25 30 25 15
+
+   * - Id
+     - Case
+     - Held, and what showed it
+     - Rule adopted
+     - State
+   * - R1
+     - A power run leaves each block 66 to 268 ns of transient even for the core alone (the transient cost study, section Power bench budget), but VG2 settles behind its bypass with τ ≈ 3.2 µs. The bench sees VG2 near its quiescent value and understates the lv drain voltage at the top steps, so it can pass a block that overstresses the lv devices.
+     - Held. In ``ngspice -b vg2_settling.sp`` VG2 makes 2.7% of a 60 mV rise in 88 ns and is 58 mV low at 90 ns, and still 56 mV low at 240 ns. The implied offset reads 58 mV on the node started at rest and 0.03 mV on the preset node.
+     - Each step starts with VG2 and Vbias at their settled values. The bench fails when the mean current into a bypass capacitor implies an offset above 5 mV.
+     - Not built yet. Carried by the power bench.
+   * - R2
+     - The least-power pair within 1 dB of G0 lies on the window edge, so the curve is 1 dB down from the second step and P1dB collapses. At low drive the edge also lies below the quiescent bias, which Mb1 cannot reach.
+     - Held. DC power falls with bias, so the optimum sits on the window edge. In ``ngspice -b sweep_window.sp`` one lv finger meets a 1 dB gm window 89 mV below the quiescent VG1 with 28% less current, and a 0.3 dB window 31 mV below with 10% less.
+     - The curve never falls below the quiescent bias. Its gain stays within 0.3 dB of G0 up to the required P1dB, and P1dB is the first downward crossing of the lowest-step gain less 1 dB.
+     - Not built yet. Carried by the sweep and the power bench.
+   * - R3
+     - Rejection is judged at rest only. Under drive Vbias caps VG1 by taking Mb1 out of saturation, and the Mb1 drain path then passes Vbias ripple nearly unattenuated.
+     - Held. In ``ngspice -b mb1_drain_path.sp`` the drain path alone rejects 45.7 dB at V_DS = 0.69 V, 39.4 dB at 0.39 V and 14.9 dB at 0.17 V.
+     - Mb1 stays saturated over the whole fitted curve, with Vbias at least 0.4 V above the highest VG1. An own row holds rejection to 26 dB with RF drive at P1dB.
+     - Not built yet. Carried by the fit and the psrr bench.
+   * - R4
+     - Three in-phase paths at −32 dB each sum to −22.5 dB, not below −26 dB. rhigh has a negative temperature coefficient, so its filters are worst with bcs passives hot, not cold.
+     - Held. ``ngspice -b rhigh_typ.sp`` and ``ngspice -b rhigh_bcs.sp`` give one rhigh (w = 0.5 µm, l = 20 µm) 65.1 kΩ at res_typ 27 °C, 56.9 kΩ at res_bcs −40 °C and 42.7 kΩ at res_bcs 85 °C, or 2.5 dB less rejection hot for a one-pole path. rhigh_bcs.sp also sums three paths to −22.46 dB at −32 dB and −26.46 dB at −36 dB.
+     - Each path is budgeted at −36 dB with bcs passives at 85 °C. psrr and psrr_twin run at that crossing and are held to 26 dB.
+     - Not built yet. Carried by the psrr and psrr_twin benches and the fit.
+   * - R5
+     - The kick ratio divides the 4 to 5 ns peak by a first-nanosecond peak that includes the direct response, so a growing common-mode mode can pass. The kick never runs at the raised bias.
+     - Held. In ``ngspice -b kick_windows.sp`` a mode starting at 5% and growing with τ = 10 ns reads 0.081 and a steady one 0.049, both under 0.1. Their ratio of the 15 to 20 ns peak to the 5 to 10 ns peak is 2.72 and 1.00, against 0.0067 for a mode decaying with τ = 2 ns.
+     - The kick also runs with VG1 and VG2 at the top of the fitted curve. The swing must keep falling, with the 15 to 20 ns peak at most half the 5 to 10 ns peak.
+     - Not built yet. Carried by the kick bench.

@@ -36,7 +36,7 @@ Tests, the unit tests, the whole `signoff run signoff/driver.toml`, then the ope
 | benches/ | ngspice decks and their scripts |
 | signoff/ | configurations, locked limits, blocks.toml, pending |
 | tests/ | unit tests; tests/cases for inputs we write, tests/faults for fault patches |
-| doc/ | design review table and studies |
+| doc/ | cell notes, design review table, bench rules and studies |
 | build/ | everything built; never committed |
 
 ## Other targets
