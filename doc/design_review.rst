@@ -99,3 +99,21 @@ These five cases were found by reading the plan a second time, before any of the
      - Held. In ``ngspice -b kick_windows.sp`` a mode starting at 5% and growing with τ = 10 ns reads 0.081 and a steady one 0.049, both under 0.1. Their ratio of the 15 to 20 ns peak to the 5 to 10 ns peak is 2.72 and 1.00, against 0.0067 for a mode decaying with τ = 2 ns.
      - The kick also runs with VG1 and VG2 at the top of the fitted curve. The swing must keep falling, with the 15 to 20 ns peak at most half the 5 to 10 ns peak.
      - Not built yet. Carried by the kick bench.
+
+Findings of the work
+--------------------
+
+Faults found while building, kept here with the run that showed them.
+
+.. list-table:: Findings of the work
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Id
+     - Case
+     - What showed it
+     - State
+   * - W1
+     - The extracted netlist that ``signoff`` simulates gives the common-source gates about a quarter less capacitance than the schematic. Magic writes every device with pre_layout=0, which drops the model's allowance for layout capacitance, and the RC extraction puts back only the gate wiring. The extracted stage may then show more S21 and a higher f_T than the silicon, the opposite of what F7 guards against.
+     - ``ngspice -b gate_capacitance.sp NETLIST`` (the transient cost study) gives 32.5 fF at gp on the schematic, 24.7 fF on the extracted netlist and 23.7 fF on the schematic with pre_layout=0. At the drains the extraction does replace the allowance (29.8 fF schematic, 29.1 fF extracted).
+     - Open. The sparam comparison of F7 must run both ways, and sizing must judge S21 on the schematic with pre_layout=1 as well as on the extracted netlist, taking the lower.

@@ -12,7 +12,7 @@ The testbench benches/transient_cost.sp places the core between two lumped trans
 - Both transformers have k = 0.7 end to end, 0.5 between the halves of a centre-tapped winding, and the series resistance of Q = 15 at 24 GHz in every winding.
 - VG2 = 2.3 V comes from an ideal source.
 
-The tuned windings are 3 nH rather than a few hundred pH, because this core is small. At the quiescent point it presents 32 fF per side at the gates in the schematic, 24 fF extracted, and 29 to 30 fF per side at the drains (pilot/capacitance_*.log), and 3 nH end to end resonates 15 fF differential at 24 GHz. The small-signal gain of the bench peaks at 23.5 GHz on both netlists (pilot/tuning_*.log).
+The tuned windings are 3 nH rather than a few hundred pH, because this core is small. At the quiescent point it presents 32.5 fF at gp in the schematic, 24.7 fF extracted, and 29.8 and 29.1 fF at dp (the deck gate_capacitance.sp, see below), and 3 nH end to end resonates 15 fF differential at 24 GHz. The small-signal gain of the bench peaks at 23.5 GHz on both netlists (pilot/tuning_*.log).
 
 The run is `tran 1p 5n 0 2p` with `set num_threads=1`. The time points are ngspice's accepted time points. The wall time is the difference of ngspice's elapsed clock, printed by `rusage` just before and just after the transient, so it leaves out netlist loading and includes the initial operating point. The corners swap the MOS library (mos_tt, mos_ss, mos_ff) and set the temperature of the binding corner (27, 85 and −40 °C). The bench holds no kit resistor or capacitor, so the RES and CAP corners do not apply.
 
@@ -51,7 +51,7 @@ Each figure is taken over the last 24 cycles (4 to 5 ns).
 - The transducer gain at −10 dBm is 5.5 dB (schematic) and 5.6 dB (extracted) at tt. The small-signal gain at 24 GHz was 5.8 dB (schematic) and 5.7 dB (extracted) in the pilot runs on the previous drawing (pilot/tuning_*.log), so the drive compresses the core by a few tenths of a dB. The lumped transformers are not matched, so these gains say nothing about the specification.
 - The extracted core draws 6% less VDD current than the schematic (5.59 against 5.93 mA at tt). In an operating point of the extracted bench (opcheck/op.sp, `op` in place of the transient) the common-source sources sit 12 to 13 mV above the vss pins, through the contacts, Via1 and the Metal2 source strap out to the cell edges, and this lowers V_GS by as much. On the previous drawing, with the vss pin on the thin ring, the drop was 15 to 23 mV and the current 10% low.
 - V(d1p) sits near VG2 − V_GS2 at every corner.
-- The extracted gate capacitance is 25% below the schematic. The extracted instances carry pre_layout=0, which removes the model's allowance for overlap and fringe capacitance, and the schematic with pre_layout=0 gives 23.7 fF per side (pilot/capacitance_schematic_pre_layout0.log), close to the extracted 24.1 fF. The extraction restores little of it at the gates. This does not change the cost, but it bears on the schematic against extracted sparam check of F7.
+- The extracted gate capacitance is 24% below the schematic (24.7 against 32.5 fF at gp). The extracted instances carry pre_layout=0, which removes the model's allowance for layout capacitance, and the schematic with pre_layout=0 gives 23.7 fF. The extraction adds back only the gate wiring (about 2 fF), so the allowance is not replaced at the gates. At the drains it is, since the schematic gives 29.8 fF, the schematic with pre_layout=0 14.7 fF and the extracted netlist 29.1 fF. This does not change the cost, but the extracted core may show more gain than the silicon will (see the design review, section Findings of the work).
 
 ## Command
 
@@ -66,7 +66,7 @@ python3 benches/transient_cost.py --corner ss extracted
 python3 benches/transient_cost.py --corner ff extracted
 ```
 
-The script prints `netlist corner, time points, wall s, ms per point` for each run. The repeats were started by hand with `ngspice -b transient_cost.sp NETLIST` in copies of the tt run folders (build/studies/transient_cost/repeats/), with PDK_ROOT=/opt/pdk, PDK=ihp-sg13g2 and OMP_NUM_THREADS=1, as the script sets them. The pilot decks and logs are in build/studies/transient_cost/pilot/.
+The script prints `netlist corner, time points, wall s, ms per point` for each run. The repeats were started by hand with `ngspice -b transient_cost.sp NETLIST` in copies of the tt run folders (build/studies/transient_cost/repeats/), with PDK_ROOT=/opt/pdk, PDK=ihp-sg13g2 and OMP_NUM_THREADS=1, as the script sets them. The pilot decks and logs are in build/studies/transient_cost/pilot/ and are not committed. The capacitances come from doc/studies/gate_capacitance.sp, an `ac` run at 24 GHz with every port held at its bias, run as `ngspice -b gate_capacitance.sp NETLIST` in build/studies/gate_capacitance/ on cells/cascode_core.spice, on the extracted netlist, and on a copy of the schematic with pre_layout=0 on every instance.
 
 ## Machine
 
