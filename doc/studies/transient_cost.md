@@ -66,7 +66,7 @@ python3 benches/transient_cost.py --corner ss extracted
 python3 benches/transient_cost.py --corner ff extracted
 ```
 
-The script prints `netlist corner, time points, wall s, ms per point` for each run. The repeats were started by hand with `ngspice -b transient_cost.sp NETLIST` in copies of the tt run folders (build/studies/transient_cost/repeats/), with PDK_ROOT=/opt/pdk, PDK=ihp-sg13g2 and OMP_NUM_THREADS=1, as the script sets them. The pilot decks and logs are in build/studies/transient_cost/pilot/ and are not committed. The capacitances come from doc/studies/gate_capacitance.sp, an `ac` run at 24 GHz with every port held at its bias, run as `ngspice -b gate_capacitance.sp NETLIST` in build/studies/gate_capacitance/ on cells/cascode_core.spice, on the extracted netlist, and on a copy of the schematic with pre_layout=0 on every instance.
+The script prints `netlist corner, time points, wall s, ms per point` for each run. The repeats were run outside the script, with `ngspice -b transient_cost.sp NETLIST` in copies of the tt run folders (build/studies/transient_cost/repeats/), with PDK_ROOT=/opt/pdk, PDK=ihp-sg13g2 and OMP_NUM_THREADS=1, as the script sets them. The pilot decks and logs are in build/studies/transient_cost/pilot/ and are not committed. The capacitances come from doc/studies/gate_capacitance.sp, an `ac` run at 24 GHz with every port held at its bias, run as `ngspice -b gate_capacitance.sp NETLIST` in build/studies/gate_capacitance/ on cells/cascode_core.spice, on the extracted netlist, and on a copy of the schematic with pre_layout=0 on every instance.
 
 ## Machine
 
