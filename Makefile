@@ -1,7 +1,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-CELLS := cascode_core
+CELLS := cascode_core cascode_core_1um
 SOURCES := $(wildcard aitch_bias/*.py aitch_bias/compiler/*.py)
 
 GDS := $(CELLS:%=build/gds/%.gds)

@@ -34,7 +34,10 @@ def build(arguments):
     from .compiler.netlist import spice
 
     design = load_cascode_core(arguments.design)
-    built = cascode_core.build(design)
+    try:
+        built = cascode_core.build(design)
+    except ValueError as error:
+        raise DesignError(f"{arguments.design}: cannot draw {design.cell}: {error}") from None
     netlist = spice(design.cell, cascode_core.PORTS, built.fingers, Path(arguments.design).name)
     abstract = lef(built, DIRECTIONS)
 

@@ -14,10 +14,14 @@ CASES = Path(__file__).resolve().parent / "cases"
 DESIGN = ROOT / "designs" / "cascode_core.toml"
 
 
+DESIGNS = sorted((ROOT / "designs").glob("cascode_core*.toml"))
+
+
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     out = tmp_path_factory.mktemp("build")
-    assert cli.main(["build", str(DESIGN), "--out", str(out)]) == 0
+    for design in DESIGNS:
+        assert cli.main(["build", str(design), "--out", str(out)]) == 0
     return out
 
 
@@ -80,11 +84,12 @@ def instances_in(netlist):
     return sorted(found)
 
 
-def test_netlist_and_gds_agree(built):
-    design = load_cascode_core(DESIGN)
+@pytest.mark.parametrize("path", DESIGNS, ids=lambda path: path.stem)
+def test_netlist_and_gds_agree(built, path):
+    design = load_cascode_core(path)
     fingers = cascode_core.device_list(design)
-    in_gds = gates_in(built / "gds" / "cascode_core.gds")
-    in_netlist = instances_in(built / "cells" / "cascode_core.spice")
+    in_gds = gates_in(built / "gds" / f"{design.cell}.gds")
+    in_netlist = instances_in(built / "cells" / f"{design.cell}.spice")
     listed = sorted((f.model, f.width_um, f.length_um) for f in fingers)
     real = sorted((f.model, f.width_um, f.length_um) for f in fingers if not f.dummy)
 
@@ -93,14 +98,17 @@ def test_netlist_and_gds_agree(built):
     assert len(real) == 2 * (design.common_source.fingers + design.cascode.fingers)
 
 
-def test_committed_schematic_is_current(built):
-    assert (ROOT / "cells" / "cascode_core.spice").read_text() == \
-        (built / "cells" / "cascode_core.spice").read_text()
+@pytest.mark.parametrize("path", DESIGNS, ids=lambda path: path.stem)
+def test_committed_schematic_is_current(built, path):
+    cell = load_cascode_core(path).cell
+    assert (ROOT / "cells" / f"{cell}.spice").read_text() == (built / "cells" / f"{cell}.spice").read_text()
 
 
 # LEF AGAINST GDS LABELS
-def test_lef_pins_match_gds_labels(built):
-    text = (built / "lef" / "cascode_core.lef").read_text()
+@pytest.mark.parametrize("path", DESIGNS, ids=lambda path: path.stem)
+def test_lef_pins_match_gds_labels(built, path):
+    cell = load_cascode_core(path).cell
+    text = (built / "lef" / f"{cell}.lef").read_text()
     pins = {}
     for name, body in re.findall(r"^  PIN (\w+)\n(.*?)^  END \1", text, re.S | re.M):
         ports = re.findall(r"LAYER (\w+) ;\s+RECT ([\d. ]+) ;", body)
@@ -109,7 +117,7 @@ def test_lef_pins_match_gds_labels(built):
     assert sorted(pins) == sorted(cascode_core.PORTS)
 
     layout = db.Layout()
-    layout.read(str(built / "gds" / "cascode_core.gds"))
+    layout.read(str(built / "gds" / f"{cell}.gds"))
     top = layout.top_cell()
     labels = {}
     for metal, (drawing, pin, text_layer) in layers.METALS.items():

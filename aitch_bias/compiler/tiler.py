@@ -25,6 +25,7 @@ TGO_OVER_GATE = 400           # TGO.a 270 and TGO.c 340
 RING_CLEARANCE = 400
 RING_CLEARANCE_TGO = 300      # TGO.b is 270
 STRAP_SPACE = 240             # M2.e
+MIN_STRAP = 400
 
 END_DIFFUSION = ACTIV_OVER_CONT + CONT + CONT_TO_GATE
 SHARED_DIFFUSION = 2 * CONT_TO_GATE + CONT
@@ -273,14 +274,24 @@ class Row:
         if set(order) - set(self.shields) != real_nets or len(set(order)) != len(order):
             raise ValueError(f"strap order {order} does not match the diffusion nets {sorted(real_nets)}")
         count = len(order)
-        room = self.metal_top - self.metal_bottom
+        # Keep Metal2 that leaves a gate rail clear of the lowest strap
+        base = max(self.metal_bottom, RAIL_ONE_TOP + STRAP_SPACE + 10)
+        room = self.metal_top - base
         height = grid((room - (count - 1) * STRAP_SPACE) / count - 2.5)
-        if height < VIA + 2 * METAL_OVER_VIA:
-            raise ValueError(f"finger too narrow for {count} straps")
+
+        # Narrow fingers: the straps run on above the active, and the contact
+        # columns climb to reach them. The gate rails below stay clear.
+        if height < MIN_STRAP:
+            height = MIN_STRAP
+            top = base + count * height + (count - 1) * STRAP_SPACE
+            for column in self.columns:
+                if not column.dummy:
+                    self.shapes.add(layers.METAL1, db.Box(column.x - COLUMN_WIDTH // 2, self.metal_top,
+                                                          column.x + COLUMN_WIDTH // 2, top))
         real_islands = [island for island in self.islands if not island["dummy"]]
         left, right = real_islands[0]["start"], real_islands[-1]["stop"]
         for index, net in enumerate(order):
-            bottom = self.metal_bottom + index * (height + STRAP_SPACE)
+            bottom = base + index * (height + STRAP_SPACE)
             strap = db.Box(left, bottom, right, bottom + height)
             self.shapes.add(layers.METAL2, strap)
             self.straps[net] = strap

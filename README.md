@@ -3,7 +3,7 @@
 aitch-bias sizes and lays out a 24 GHz differential cascode PA driver with adaptive gate bias, and a
 fixed-bias class-A twin of the same stage, on IHP SG13G2. It is a Python package (`aitch_bias`, with the
 command `aitch-bias`) that compiles the schematic, GDS and LEF of each block from its design file. The
-first cell, `cascode_core`, holds the common-source pair (sg13_lv_nmos) and the cascode pair
+first cell, `cascode_core` (and the same circuit at 1 µm fingers, `cascode_core_1um`), holds the common-source pair (sg13_lv_nmos) and the cascode pair
 (sg13_hv_nmos) of both sides, each pair common-centroid in its own ring of substrate ties.
 
 ## Required tools

@@ -9,6 +9,8 @@ cascode_core is the RF core that pa_driver and pa_classa share: the common-sourc
 
 Every finger is its own `ng=1`, `rfmode=1` instance in the schematic (cells/cascode_core.spice), and no instance carries a multiplier.
 
+A second cell, cascode_core_1um (designs/cascode_core_1um.toml), draws the same circuit at 8 µm a side in 1 µm fingers. It keeps the narrow-finger path of the compiler under sign-off, since fingers that narrow cannot hold the straps over the active and the straps run on above it.
+
 ## Ports
 
 | port | layer | place | description |
@@ -51,5 +53,6 @@ The two cascode nodes agree within 0.3 fF. The couplings across sides from a dra
 ## Known limits
 
 - The common-source sources sit 12 to 13 mV above the vss pins at the operating point of the transient cost study (about 2.8 mA a side), through the contacts, Via1 and the Metal2 source strap. The differential signal sees little of this, since the two sides share the strap, but the quiescent current is 6% below the schematic's.
+- Each pair is drawn as one row. At 1 µm fingers the cell cascode_core_1um is 40.3 µm wide and 9.0 µm high (its LEF), and its straps are long and thin. Folding a pair into several rows is not built yet.
 - The straps and lines are drawn to the layout rules only. Their widths were not checked against the current density limits of the metals.
 - The extracted devices carry pre_layout=0, and their gate capacitance is about a quarter below that of the schematic (the study Transient cost of the extracted cascode core). The sparam comparison of schematic and extracted netlist will settle what this does to S21.
