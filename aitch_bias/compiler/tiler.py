@@ -119,7 +119,7 @@ class Gate:
 
 
 class Row:
-    """One common-centroid pair: fingers in one line, straps on Metal2 over the active."""
+    """One common-centroid pair: fingers in one line, collected by Metal2 straps."""
 
     def __init__(self, fingers, strap_order, thick_oxide, shared="source", shields=()):
         self.fingers = fingers
@@ -144,7 +144,6 @@ class Row:
 
     # PLACEMENT
     def _orient(self, finger, left, following):
-        nets = (finger.drain, finger.source)
         if left is not None:
             right = finger.source if left == finger.drain else finger.drain
             return left, right
