@@ -51,6 +51,14 @@ def via_row(shapes, layer, box):
         shapes.add(layer, cut_box(x, y, VIA))
 
 
+def tie_to_ring(shapes, strap, inner, left, right):
+    """Run a Metal2 strap from `left` to `right` and drop it onto both sides of a ring."""
+    outer = inner.enlarged(RING_WIDTH, RING_WIDTH)
+    shapes.add(layers.METAL2, db.Box(left, strap.bottom, right, strap.top))
+    for side_left, side_right in ((outer.left, inner.left), (inner.right, outer.right)):
+        via_array(shapes, layers.VIA1, db.Box(side_left, strap.bottom, side_right, strap.top))
+
+
 def shifted(box, dx, dy):
     return box.moved(db.Vector(dx, dy))
 
@@ -101,14 +109,9 @@ def build(design):
     source_strap = shifted(lower.straps["vss"], lower_dx, 0)
     left_edge = min(lower_outer.left, upper_outer.left)
     right_edge = max(lower_outer.right, upper_outer.right)
-    shapes.add(layers.METAL2, db.Box(left_edge, source_strap.bottom, right_edge, source_strap.top))
-    for left, right in ((lower_outer.left, lower_inner.left), (lower_inner.right, lower_outer.right)):
-        via_array(shapes, layers.VIA1, db.Box(left, source_strap.bottom, right, source_strap.top))
-
+    tie_to_ring(shapes, source_strap, lower_inner, left_edge, right_edge)
     shield = shifted(upper.straps["shield"], upper_dx, upper_dy)
-    shapes.add(layers.METAL2, db.Box(upper_outer.left, shield.bottom, upper_outer.right, shield.top))
-    for left, right in ((upper_outer.left, upper_inner.left), (upper_inner.right, upper_outer.right)):
-        via_array(shapes, layers.VIA1, db.Box(left, shield.bottom, right, shield.top))
+    tie_to_ring(shapes, shield, upper_inner, upper_outer.left, upper_outer.right)
 
     # CASCODE NODE
     lower_straps = {net: shifted(box, lower_dx, 0) for net, box in lower.straps.items()}

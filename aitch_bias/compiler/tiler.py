@@ -273,7 +273,7 @@ class Row:
         if set(order) - set(self.shields) != real_nets or len(set(order)) != len(order):
             raise ValueError(f"strap order {order} does not match the diffusion nets {sorted(real_nets)}")
         count = len(order)
-        # Keep Metal2 that leaves a gate rail clear of the lowest strap
+        # Lowest strap clear of the Metal2 that leaves a gate rail
         base = max(self.metal_bottom, RAIL_ONE_TOP + STRAP_SPACE + 10)
         room = self.metal_top - base
         height = grid((room - (count - 1) * STRAP_SPACE) / count - 2.5)
