@@ -77,7 +77,7 @@ def _pair(table, where, width_um):
     if abs(count - round(count)) > 1e-6:
         raise DesignError(f"{where}: width {width_um} um is not a whole number of {finger} um fingers")
     if round(count) % 2:
-        raise DesignError(f"{where}: {round(count)} fingers a side; an ABBA pair needs an even count")
+        raise DesignError(f"{where}: {round(count)} fingers a side; a mirrored pair needs an even count")
     return Pair(device, width_um, finger, length)
 
 

@@ -6,7 +6,7 @@ import pytest
 
 from aitch_bias import cli
 from aitch_bias.compiler import cascode_core, layers
-from aitch_bias.compiler.devices import PairSpec, abba_order, pair_fingers
+from aitch_bias.compiler.devices import PairSpec, mirrored_order, pair_fingers
 from aitch_bias.design import DesignError, load_cascode_core
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -25,33 +25,30 @@ def built(tmp_path_factory):
     return out
 
 
-# ABBA ORDER
-@pytest.mark.parametrize("fingers, pattern", [
-    (2, "ABBA"),
-    (4, "ABBAABBA"),
-    (6, "ABBAABBAABBA"),
-])
-def test_abba_order_and_dummies(fingers, pattern):
+# MIRRORED ORDER
+@pytest.mark.parametrize("fingers", [2, 4, 6])
+def test_mirrored_order_and_dummies(fingers):
     spec = PairSpec("cs", "sg13_lv_nmos", fingers, 4.0, 0.13,
                     a={"gate": "gp", "drain": "d1p", "source": "vss"},
                     b={"gate": "gn", "drain": "d1n", "source": "vss"})
     placed = pair_fingers(spec)
-    assert "".join(abba_order(fingers)) == pattern
-    assert [f.role for f in placed] == ["dummy"] + list(pattern) + ["dummy"]
-    assert sum(f.dummy for f in placed) == 2
+    assert mirrored_order(fingers) == ["A"] * fingers + ["B"] * fingers
+    assert [f.role for f in placed] == ["dummy"] + ["A"] * fingers + ["B"] * fingers + ["dummy"]
     for finger in placed:
         if finger.dummy:
             assert {finger.gate, finger.drain, finger.source, finger.bulk} == {"vss"}
 
-    # Both devices share one centroid
-    centre = {role: sum(i for i, r in enumerate(pattern) if r == role) / fingers for role in "AB"}
-    assert centre["A"] == centre["B"]
+    # Finger pN and its mirror image nN stand at the same distance from the centre
+    names = [f.name for f in placed]
+    for number in range(1, fingers + 1):
+        left, right = names.index(f"xcsp{number}"), names.index(f"xcsn{number}")
+        assert left + right == len(placed) - 1
 
 
 @pytest.mark.parametrize("fingers", [0, 1, 3])
-def test_abba_refuses_odd_or_empty(fingers):
+def test_mirrored_order_refuses_odd_or_empty(fingers):
     with pytest.raises(ValueError):
-        abba_order(fingers)
+        mirrored_order(fingers)
 
 
 # NETLIST AGAINST GDS

@@ -1,4 +1,5 @@
-"""The differential cascode core: common-source pair under the cascode pair, each in its own ring."""
+"""The differential cascode core: common-source pair under the cascode pair, each in its own ring,
+side B the mirror image of side A."""
 
 from dataclasses import dataclass, field
 
@@ -6,14 +7,14 @@ import klayout.db as db
 
 from . import layers
 from .devices import PairSpec, pair_fingers
-from .tiler import (METAL_OVER_VIA, RING_WIDTH, VIA, VIA_SPACE, Row, Shapes, centred_positions,
-                    cut_box, grid, guard_ring, nm, via_array)
+from .tiler import (METAL_OVER_VIA, RING_WIDTH, VIA, VIA_ARRAY_PITCH, VIA_SPACE, Row, Shapes, centred_positions,
+                    cut_box, grid, guard_ring, mirrored, via_array)
 
 PORTS = ["gp", "gn", "vg2", "dp", "dn", "vss"]
 PROBES = ["d1p", "d1n"]
 
 NODE_LINE = 600          # Metal3 width of the cascode node lines
-NODE_PITCH = 1000
+NODE_PITCH = 1000        # between cascode node lines of one side
 OUTPUT_LINE = 1200
 INPUT_LINE = 600
 PIN = 500
@@ -67,25 +68,23 @@ def build(design):
     common_source, cascode = pair_specs(design)
     lower_fingers = pair_fingers(common_source)
     upper_fingers = pair_fingers(cascode)
-    lower = Row(lower_fingers, ["d1p", "vss", "d1n"], thick_oxide=False, shared="source")
+    lower = Row(lower_fingers, ["vss", ("d1p", "d1n")], thick_oxide=False, shared="source", wide=["vss"],
+                shares=[3, 1])
     # A grounded strap parts the cascode node straps from the drain straps.
-    upper = Row(upper_fingers, ["d1p", "d1n", "shield", "dp", "dn"], thick_oxide=True, shared="source",
-                shields=["shield"])
+    upper = Row(upper_fingers, [("d1p", "d1n"), "shield", ("dp", "dn")], thick_oxide=True,
+                shared="source", shields=["shield"])
     shapes = Shapes()
 
     # PLACEMENT
-    lower_left, lower_right = lower.span
-    lower_dx = grid(-(lower_left + lower_right) / 2)
-    lower.shapes.merge_into(shapes, db.Vector(lower_dx, 0))
-    lower_inner = shifted(lower.ring_box(), lower_dx, 0)
+    # Both rows are drawn about the centre line x = 0.
+    lower.shapes.merge_into(shapes)
+    lower_inner = lower.ring_box()
     lower_outer = lower_inner.enlarged(RING_WIDTH, RING_WIDTH)
 
-    upper_left, upper_right = upper.span
-    upper_dx = grid(-(upper_left + upper_right) / 2)
     upper_inner_local = upper.ring_box()
     upper_dy = lower_outer.top - upper_inner_local.bottom
-    upper.shapes.merge_into(shapes, db.Vector(upper_dx, upper_dy))
-    upper_inner = shifted(upper_inner_local, upper_dx, upper_dy)
+    upper.shapes.merge_into(shapes, db.Vector(0, upper_dy))
+    upper_inner = shifted(upper_inner_local, 0, upper_dy)
     upper_outer = upper_inner.enlarged(RING_WIDTH, RING_WIDTH)
 
     # GUARD RINGS
@@ -95,9 +94,9 @@ def build(design):
     guard_ring(shapes, upper_inner, skip_sides=("bottom",) if lower_wider else ())
 
     # DUMMIES TO THE RINGS
-    for row, dx, dy, inner in ((lower, lower_dx, 0, lower_inner), (upper, upper_dx, upper_dy, upper_inner)):
+    for row, dy, inner in ((lower, 0, lower_inner), (upper, upper_dy, upper_inner)):
         for bar in row.dummy_bars:
-            bar = shifted(bar, dx, dy)
+            bar = shifted(bar, 0, dy)
             if bar.center().x < 0:
                 shapes.add(layers.METAL1, db.Box(inner.left, bar.bottom, bar.right, bar.top))
             else:
@@ -106,62 +105,71 @@ def build(design):
     # COMMON SOURCE
     # The source strap runs out to both cell edges and carries the vss pins, so that the
     # source current reaches ground without passing along the thin ring.
-    source_strap = shifted(lower.straps["vss"], lower_dx, 0)
+    source_strap = lower.straps["vss"]
     left_edge = min(lower_outer.left, upper_outer.left)
     right_edge = max(lower_outer.right, upper_outer.right)
     tie_to_ring(shapes, source_strap, lower_inner, left_edge, right_edge)
-    shield = shifted(upper.straps["shield"], upper_dx, upper_dy)
+    shield = shifted(upper.straps["shield"], 0, upper_dy)
     tie_to_ring(shapes, shield, upper_inner, upper_outer.left, upper_outer.right)
 
-    # CASCODE NODE
-    lower_straps = {net: shifted(box, lower_dx, 0) for net, box in lower.straps.items()}
-    upper_straps = {net: shifted(box, upper_dx, upper_dy) for net, box in upper.straps.items()}
-    room = lower_straps["d1p"].width()
-    if room >= 4 * NODE_PITCH:
-        order = ["d1p", "d1n", "d1n", "d1p"]
-    else:
-        order = ["d1p", "d1n"]
+    # SIDE A ROUTING
+    # Drawn left of the centre line and mirrored, so that side B carries the same wiring.
+    half = Shapes()
+    lower_straps = lower.straps
+    upper_straps = {net: shifted(box, 0, upper_dy) for net, box in upper.straps.items()}
     probes = {}
-    for index, net in enumerate(order):
-        x = grid((index - (len(order) - 1) / 2) * NODE_PITCH)
-        line = db.Box(x - NODE_LINE // 2, lower_straps[net].bottom, x + NODE_LINE // 2, upper_straps[net].top)
-        shapes.add(layers.METAL3, line)
-        for strap in (lower_straps[net], upper_straps[net]):
-            via_array(shapes, layers.VIA2, line & strap)
-        probes.setdefault(net, ("Metal3", line))
 
-    # OUTPUTS
+    # source strap doubled on Metal3
+    stack = db.Box(left_edge, source_strap.bottom, 0, source_strap.top)
+    half.add(layers.METAL3, stack)
+    via_array(half, layers.VIA2, db.Box(left_edge, stack.bottom, METAL_OVER_VIA - (VIA_ARRAY_PITCH - VIA) // 2,
+                                        stack.top))
+
+    # cascode node
+    low, high = lower_straps["d1p"], upper_straps["d1p"]
+    left, right = max(low.left, high.left), min(low.right, high.right)
+    for x in centred_positions(left, right, NODE_LINE, NODE_PITCH):
+        line = db.Box(x - NODE_LINE // 2, low.bottom, x + NODE_LINE // 2, high.top)
+        half.add(layers.METAL3, line)
+        for strap in (low, high):
+            via_array(half, layers.VIA2, line & strap)
+        probes.setdefault("d1p", line)
+    if "d1p" not in probes:
+        raise ValueError("no room for a cascode node line between the rows")
+
+    # output
     top = upper_outer.top
-    pins = {}
-    for net, sign in (("dp", -1), ("dn", 1)):
-        x = grid(sign * (len(order) / 2 * NODE_PITCH + OUTPUT_LINE))
-        strap = upper_straps[net]
-        line = db.Box(x - OUTPUT_LINE // 2, strap.bottom, x + OUTPUT_LINE // 2, top)
-        shapes.add(layers.METAL3, line)
-        via_array(shapes, layers.VIA2, line & strap)
-        pins[net] = [("Metal3", db.Box(line.left, top - PIN, line.right, top))]
+    strap = upper_straps["dp"]
+    x = grid(strap.center().x)
+    output = db.Box(x - OUTPUT_LINE // 2, strap.bottom, x + OUTPUT_LINE // 2, top)
+    half.add(layers.METAL3, output)
+    via_array(half, layers.VIA2, output & strap)
 
-    # INPUTS
+    # input
     bottom = lower_outer.bottom
-    for net, sign in (("gp", -1), ("gn", 1)):
-        rail = shifted(lower.rails[net], lower_dx, 0)
-        x = grid(sign * NODE_PITCH)
-        line = db.Box(x - INPUT_LINE // 2, bottom, x + INPUT_LINE // 2, rail.top)
-        shapes.add(layers.METAL2, line)
-        via_row(shapes, layers.VIA1, line & rail)
-        pins[net] = [("Metal2", db.Box(line.left, bottom, line.right, bottom + PIN))]
+    rail = lower.rails["gp"]
+    x = grid(rail.center().x)
+    input_line = db.Box(x - INPUT_LINE // 2, bottom, x + INPUT_LINE // 2, rail.top)
+    half.add(layers.METAL2, input_line)
+    via_row(half, layers.VIA1, input_line & rail)
 
-    # CASCODE GATE
-    rail = shifted(upper.rails["vg2"], upper_dx, upper_dy)
-    left = min(lower_outer.left, upper_outer.left)
-    line = db.Box(left, rail.bottom, rail.left + 2 * PIN, rail.top)
-    shapes.add(layers.METAL2, line)
-    via_row(shapes, layers.VIA1, db.Box(rail.left, rail.bottom, line.right, rail.top))
-    pins["vg2"] = [("Metal2", db.Box(left, line.bottom, left + PIN, line.top))]
+    # cascode gate, out to both cell edges
+    rail = shifted(upper.rails["vg2"], 0, upper_dy)
+    gate_line = db.Box(left_edge, rail.bottom, 0, rail.top)
+    half.add(layers.METAL2, gate_line)
+    via_row(half, layers.VIA1, db.Box(rail.left, rail.bottom, METAL_OVER_VIA - VIA_SPACE // 2, rail.top))
 
-    # SUBSTRATE
-    pins["vss"] = [("Metal2", db.Box(left_edge, source_strap.bottom, left_edge + 2 * PIN, source_strap.top)),
-                   ("Metal2", db.Box(right_edge - 2 * PIN, source_strap.bottom, right_edge, source_strap.top))]
+    half.mirrored_into(shapes)
+    probes = {"d1p": ("Metal3", probes["d1p"]), "d1n": ("Metal3", mirrored(probes["d1p"]))}
+    pins = {
+        "dp": [("Metal3", db.Box(output.left, top - PIN, output.right, top))],
+        "gp": [("Metal2", db.Box(input_line.left, bottom, input_line.right, bottom + PIN))],
+        "vg2": [("Metal2", db.Box(left_edge, gate_line.bottom, left_edge + PIN, gate_line.top))],
+        "vss": [("Metal2", db.Box(left_edge, source_strap.bottom, left_edge + 2 * PIN, source_strap.top))],
+    }
+    for net, partner in (("dp", "dn"), ("gp", "gn"), ("vg2", "vg2"), ("vss", "vss")):
+        mirror = [(metal, mirrored(box)) for metal, box in pins[net]]
+        pins[partner] = pins[net] + mirror if partner == net else mirror
 
     # CELL
     layout = db.Layout()

@@ -1,4 +1,4 @@
-"""Unit-finger rows, common-centroid pairs and guard rings, drawn to the SG13G2 layout rules."""
+"""Unit-finger rows, mirrored pairs and guard rings, drawn to the SG13G2 layout rules."""
 
 from dataclasses import dataclass, field
 
@@ -30,12 +30,14 @@ MIN_STRAP = 400
 END_DIFFUSION = ACTIV_OVER_CONT + CONT + CONT_TO_GATE
 SHARED_DIFFUSION = 2 * CONT_TO_GATE + CONT
 COLUMN_WIDTH = VIA + 20       # Metal1 over a contact column, wide enough for Via1
+WIDE_COLUMN = 2 * VIA + VIA_SPACE + 20     # two contact columns under two Via1 columns
+CONT_OFFSET = (CONT + CONT_SPACE) // 2     # of each contact column from the centre of a wide column
+VIA_OFFSET = (VIA + VIA_SPACE) // 2
 HEAD = CONT + 2 * POLY_OVER_CONT
 
-# Gate rails under the active: contacted poly heads in one or two rows
+# Gate rails under the active: a contacted poly bar with a Metal1 rail over it
 RAIL_HEIGHT = CONT + 2 * METAL1_ENDCAP
-RAIL_ONE_TOP = -200
-RAIL_TWO_TOP = RAIL_ONE_TOP - RAIL_HEIGHT - 180
+RAIL_TOP = -200
 
 
 def grid(value):
@@ -66,6 +68,13 @@ class Shapes:
             for box in boxes:
                 other.add(layer, box.moved(shift))
 
+    def mirrored_into(self, other):
+        """Add these shapes and their mirror image about x = 0."""
+        for layer, boxes in self.boxes.items():
+            for box in boxes:
+                other.add(layer, box)
+                other.add(layer, mirrored(box))
+
     def bbox(self, only=None):
         box = db.Box()
         for layer, boxes in self.boxes.items():
@@ -74,6 +83,11 @@ class Shapes:
             for item in boxes:
                 box += item if isinstance(item, db.Box) else item.bbox()
         return box
+
+
+def mirrored(box):
+    """Mirror image about the centre line x = 0."""
+    return box.transformed(db.Trans(db.Trans.M90))
 
 
 def centred_positions(start, stop, size, pitch):
@@ -109,6 +123,19 @@ class Column:
     x: int
     net: str
     dummy: bool
+    wide: bool = False
+
+    @property
+    def metal_width(self):
+        return WIDE_COLUMN if self.wide else COLUMN_WIDTH
+
+    @property
+    def contact_xs(self):
+        return [self.x - CONT_OFFSET, self.x + CONT_OFFSET] if self.wide else [self.x]
+
+    @property
+    def via_xs(self):
+        return [self.x - VIA_OFFSET, self.x + VIA_OFFSET] if self.wide else [self.x]
 
 
 @dataclass
@@ -119,194 +146,236 @@ class Gate:
 
 
 class Row:
-    """One common-centroid pair: fingers in one line, collected by Metal2 straps."""
+    """One differential pair in a row: side A left of the centre line x = 0, side B its mirror image.
 
-    def __init__(self, fingers, strap_order, thick_oxide, shared="source", shields=()):
+    Only the left half is placed and drawn. The right half is its mirror image with every
+    net of side A renamed to the matching net of side B, so the two halves carry the same
+    wiring by construction. A strap level names either one net that both halves share
+    (drawn across the centre line) or a pair (net of A, net of B), drawn as two half straps.
+    """
+
+    def __init__(self, fingers, strap_levels, thick_oxide, shared="source", shields=(), wide=(), shares=None):
         self.fingers = fingers
+        self.wide = tuple(wide)
+        self.shares = shares or [1] * len(strap_levels)
+        self.side_a = [finger for finger in fingers if finger.role == "A"]
+        side_b = [finger for finger in fingers if finger.role == "B"]
+        if not self.side_a or len(self.side_a) != len(side_b):
+            raise ValueError("a mirrored row needs the same count of fingers on both sides")
         self.thick_oxide = thick_oxide
         self.width = nm(fingers[0].width_um)
-        self.shapes = Shapes()
+        self.shared = shared
+        self.shields = tuple(shields)
+        a, b = self.side_a[0], side_b[0]
+        self.partner = {a.gate: b.gate, a.drain: b.drain, a.source: b.source}
+        self.common = {net for net in (a.drain, a.source) if self.partner[net] == net}
+
+        self.half = Shapes()
         self.columns = []
         self.gates = []
         self.islands = []
-        self.straps = {}
-        self.rails = {}
-        self.dummy_bars = []
-        self.shared = shared
-        self.shields = tuple(shields)
+        self.half_straps = {}
+        self.half_rails = {}
+        self.half_dummy_bars = []
         self._place()
         self._draw_diffusion()
         self._draw_gates()
-        self._draw_straps(strap_order)
+        self._draw_straps(strap_levels)
         if thick_oxide:
-            extent = self.shapes.bbox(only=(layers.ACTIV, layers.GATPOLY))
-            self.shapes.add(layers.THICKGATEOX, extent.enlarged(TGO_OVER_GATE, TGO_OVER_GATE))
+            extent = self.half.bbox(only=(layers.ACTIV, layers.GATPOLY))
+            self.half.add(layers.THICKGATEOX, extent.enlarged(TGO_OVER_GATE, TGO_OVER_GATE))
+
+        # MIRROR
+        self.shapes = Shapes()
+        self.half.mirrored_into(self.shapes)
+        self.straps = self._both(self.half_straps)
+        self.rails = self._both(self.half_rails)
+        self.dummy_bars = self.half_dummy_bars + [mirrored(bar) for bar in self.half_dummy_bars]
+
+    def _both(self, half):
+        """Boxes of the left half by net, with the mirror image under the partner net."""
+        found = {}
+        for net, box in half.items():
+            partner = self.partner.get(net, net)
+            if partner == net:
+                found[net] = box + mirrored(box)
+            else:
+                found[net] = box
+                found[partner] = mirrored(box)
+        return found
 
     # PLACEMENT
-    def _orient(self, finger, left, following):
-        if left is not None:
-            right = finger.source if left == finger.drain else finger.drain
-            return left, right
-        preferred = finger.source if self.shared == "source" else finger.drain
-        other = finger.drain if preferred == finger.source else finger.source
-        if following is not None:
-            shareable = [net for net in (preferred, other) if net in (following.drain, following.source)]
-            if shareable:
-                right = shareable[0]
-                return (other if right == preferred else preferred), right
-        return other, preferred
+    def _column_nets(self):
+        """Nets of the columns of side A from the centre line outward."""
+        finger = self.side_a[0]
+        count = len(self.side_a) + 1
+        if self.common:
+            centre = next(iter(self.common))
+            other = finger.drain if centre == finger.source else finger.source
+            return [centre if index % 2 == 0 else other for index in range(count)]
+        # No node in common: the diffusion breaks at the centre line, and the shared
+        # node takes the inner columns, each of which serves two fingers.
+        inner = finger.source if self.shared == "source" else finger.drain
+        outer = finger.drain if inner == finger.source else finger.source
+        return [outer if index % 2 == 0 else inner for index in range(count)]
 
     def _place(self):
         x = 0
-        previous_right = None
-        island = None
-        for index, finger in enumerate(self.fingers):
-            following = None
-            if index + 1 < len(self.fingers) and not self.fingers[index + 1].dummy:
-                following = self.fingers[index + 1]
-            nets = (finger.drain, finger.source)
-            share = (island is not None and not finger.dummy and previous_right in nets
-                     and not island["dummy"])
-            if not share:
-                if island is not None:
-                    island["stop"] = x + END_DIFFUSION
-                    x = island["stop"] + ACTIV_SPACE
-                left, right = (finger.source, finger.drain) if finger.dummy else \
-                    self._orient(finger, None, following)
-                island = {"start": x, "dummy": finger.dummy}
-                self.islands.append(island)
-                self.columns.append(Column(x + ACTIV_OVER_CONT + CONT // 2, left, finger.dummy))
-                x += END_DIFFUSION
-            else:
-                left, right = self._orient(finger, previous_right, following)
-                x += SHARED_DIFFUSION
+
+        # dummy island
+        dummy = self.fingers[0]
+        island = {"start": x, "dummy": True}
+        self.columns.append(Column(x + ACTIV_OVER_CONT + CONT // 2, dummy.source, True))
+        x += END_DIFFUSION
+        length = nm(dummy.length_um)
+        self.gates.append(Gate(x, length, dummy))
+        x += length
+        self.columns.append(Column(x + CONT_TO_GATE + CONT // 2, dummy.drain, True))
+        island["stop"] = x + END_DIFFUSION
+        self.islands.append(island)
+        x = island["stop"] + ACTIV_SPACE
+
+        # side A, outer finger first
+        # A wide column holds two contact columns, to lower the resistance of a node that
+        # carries the current of two fingers (the common source).
+        nets = list(reversed(self._column_nets()))
+        island = {"start": x, "dummy": False}
+        contacts = lambda net: 2 * CONT + CONT_SPACE if net in self.wide else CONT
+        self.columns.append(Column(x + ACTIV_OVER_CONT + contacts(nets[0]) // 2, nets[0], False,
+                                   nets[0] in self.wide))
+        x += ACTIV_OVER_CONT + contacts(nets[0]) + CONT_TO_GATE
+        for index, finger in enumerate(reversed(self.side_a)):
+            net = nets[index + 1]
             length = nm(finger.length_um)
             self.gates.append(Gate(x, length, finger))
             x += length
-            self.columns.append(Column(x + CONT_TO_GATE + CONT // 2, right, finger.dummy))
-            previous_right = right
-        island["stop"] = x + END_DIFFUSION
+            self.columns.append(Column(x + CONT_TO_GATE + contacts(net) // 2, net, False, net in self.wide))
+            x += 2 * CONT_TO_GATE + contacts(net)
+        last = self.columns[-1]
+        if self.common:
+            centre = last.x
+            island["stop"] = last.x
+        else:
+            island["stop"] = last.x + contacts(last.net) // 2 + ACTIV_OVER_CONT
+            centre = island["stop"] + ACTIV_SPACE // 2
+        self.islands.append(island)
+
+        # centre line to x = 0
+        for column in self.columns:
+            column.x -= centre
+        for gate in self.gates:
+            gate.x -= centre
+        for island in self.islands:
+            island["start"] -= centre
+            island["stop"] -= centre
 
     # ACTIVE AND CONTACT COLUMNS
     def _draw_diffusion(self):
         for island in self.islands:
-            self.shapes.add(layers.ACTIV, db.Box(island["start"], 0, island["stop"], self.width))
+            self.half.add(layers.ACTIV, db.Box(island["start"], 0, island["stop"], self.width))
         ys = centred_positions(ACTIV_OVER_CONT, self.width - ACTIV_OVER_CONT, CONT, CONT_PITCH)
         if not ys:
             raise ValueError("finger too narrow for a contact")
         self.metal_bottom = ys[0] - CONT // 2 - METAL1_ENDCAP
         self.metal_top = ys[-1] + CONT // 2 + METAL1_ENDCAP
         for column in self.columns:
-            for y in ys:
-                self.shapes.add(layers.CONT, cut_box(column.x, y, CONT))
+            for x in column.contact_xs:
+                for y in ys:
+                    self.half.add(layers.CONT, cut_box(x, y, CONT))
             top = self.metal_top
             if column.dummy:
                 top = self.width + GATE_ENDCAP + HEAD // 2 + RAIL_HEIGHT // 2
-            self.shapes.add(layers.METAL1, db.Box(column.x - COLUMN_WIDTH // 2, self.metal_bottom,
-                                                  column.x + COLUMN_WIDTH // 2, top))
+            half_width = column.metal_width // 2
+            self.half.add(layers.METAL1, db.Box(column.x - half_width, self.metal_bottom,
+                                                column.x + half_width, top))
 
     # GATES
     def _draw_gates(self):
         real = [gate for gate in self.gates if not gate.finger.dummy]
-        nets = []
-        for gate in real:
-            if gate.finger.gate not in nets:
-                nets.append(gate.finger.gate)
-        top = self.width + GATE_ENDCAP
-
         for gate in self.gates:
             if gate.finger.dummy:
                 self._draw_dummy_gate(gate)
 
-        if len(nets) == 1:
-            # One gate net: a poly bar under the fingers, contacted along its length
-            bar = db.Box(real[0].x, -GATE_ENDCAP - HEAD, real[-1].x + real[-1].length, -GATE_ENDCAP)
-            self.shapes.add(layers.GATPOLY, bar)
-            for gate in real:
-                self.shapes.add(layers.GATPOLY, db.Box(gate.x, -GATE_ENDCAP, gate.x + gate.length, top))
-            y = bar.center().y
-            for x in centred_positions(bar.left + POLY_OVER_CONT, bar.right - POLY_OVER_CONT,
-                                       CONT, CONT_PITCH):
-                self.shapes.add(layers.CONT, cut_box(x, y, CONT))
-            rail = db.Box(bar.left, y - RAIL_HEIGHT // 2, bar.right, y + RAIL_HEIGHT // 2)
-            self.shapes.add(layers.METAL1, rail)
-            self.rails[nets[0]] = rail
-            return
-
-        # Two gate nets: side A contacted in the upper rail, side B in the lower
-        for level, net in enumerate(nets):
-            rail_top = RAIL_ONE_TOP if level == 0 else RAIL_TWO_TOP
-            y = rail_top - RAIL_HEIGHT // 2
-            mine = [gate for gate in real if gate.finger.gate == net]
-            for gate in mine:
-                centre = gate.x + gate.length // 2
-                head_width = max(HEAD, gate.length)
-                self.shapes.add(layers.GATPOLY, db.Box(gate.x, y, gate.x + gate.length, top))
-                self.shapes.add(layers.GATPOLY, db.Box(centre - head_width // 2, y - HEAD // 2,
-                                                       centre + head_width // 2, y + HEAD // 2))
-                self.shapes.add(layers.CONT, cut_box(centre, y, CONT))
-            left = mine[0].x + mine[0].length // 2 - HEAD // 2
-            right = mine[-1].x + mine[-1].length // 2 + HEAD // 2
-            rail = db.Box(left, rail_top - RAIL_HEIGHT, right, rail_top)
-            self.shapes.add(layers.METAL1, rail)
-            self.rails[net] = rail
+        # A poly bar under the fingers of side A, contacted along its length. A gate net
+        # that both sides share runs on across the centre line.
+        net = real[0].finger.gate
+        shared = self.partner[net] == net
+        top = self.width + GATE_ENDCAP
+        right = 0 if shared else real[-1].x + real[-1].length
+        bar = db.Box(real[0].x, -GATE_ENDCAP - HEAD, right, -GATE_ENDCAP)
+        self.half.add(layers.GATPOLY, bar)
+        for gate in real:
+            self.half.add(layers.GATPOLY, db.Box(gate.x, -GATE_ENDCAP, gate.x + gate.length, top))
+        y = bar.center().y
+        stop = -(CONT_SPACE // 2) if shared else bar.right - POLY_OVER_CONT
+        for x in centred_positions(bar.left + POLY_OVER_CONT, stop, CONT, CONT_PITCH):
+            self.half.add(layers.CONT, cut_box(x, y, CONT))
+        rail = db.Box(bar.left, y - RAIL_HEIGHT // 2, bar.right, y + RAIL_HEIGHT // 2)
+        self.half.add(layers.METAL1, rail)
+        self.half_rails[net] = rail
 
     def _draw_dummy_gate(self, gate):
         centre = gate.x + gate.length // 2
         head_width = max(HEAD, gate.length)
         head_bottom = self.width + GATE_ENDCAP
-        self.shapes.add(layers.GATPOLY, db.Box(gate.x, -GATE_ENDCAP, gate.x + gate.length, head_bottom))
-        self.shapes.add(layers.GATPOLY, db.Box(centre - head_width // 2, head_bottom,
-                                               centre + head_width // 2, head_bottom + HEAD))
+        self.half.add(layers.GATPOLY, db.Box(gate.x, -GATE_ENDCAP, gate.x + gate.length, head_bottom))
+        self.half.add(layers.GATPOLY, db.Box(centre - head_width // 2, head_bottom,
+                                             centre + head_width // 2, head_bottom + HEAD))
         y = head_bottom + HEAD // 2
-        self.shapes.add(layers.CONT, cut_box(centre, y, CONT))
+        self.half.add(layers.CONT, cut_box(centre, y, CONT))
         left = [c for c in self.columns if c.dummy and c.x < centre][-1]
         right = [c for c in self.columns if c.dummy and c.x > centre][0]
         bar = db.Box(left.x - COLUMN_WIDTH // 2, y - RAIL_HEIGHT // 2,
                      right.x + COLUMN_WIDTH // 2, y + RAIL_HEIGHT // 2)
-        self.shapes.add(layers.METAL1, bar)
-        self.dummy_bars.append(bar)
+        self.half.add(layers.METAL1, bar)
+        self.half_dummy_bars.append(bar)
 
     # METAL2 STRAPS
-    def _draw_straps(self, order):
+    def _draw_straps(self, levels):
+        level_nets = [level[0] if isinstance(level, tuple) else level for level in levels]
         real_nets = {column.net for column in self.columns if not column.dummy}
-        if set(order) - set(self.shields) != real_nets or len(set(order)) != len(order):
-            raise ValueError(f"strap order {order} does not match the diffusion nets {sorted(real_nets)}")
-        count = len(order)
+        if set(level_nets) - set(self.shields) != real_nets or len(set(level_nets)) != len(level_nets):
+            raise ValueError(f"strap levels {levels} do not match the diffusion nets {sorted(real_nets)}")
+        for level in levels:
+            if isinstance(level, tuple) and self.partner.get(level[0]) != level[1]:
+                raise ValueError(f"strap level {level} does not pair a net of side A with its mirror")
+        count = len(levels)
+
         # Lowest strap clear of the Metal2 that leaves a gate rail
-        base = max(self.metal_bottom, RAIL_ONE_TOP + STRAP_SPACE + 10)
-        room = self.metal_top - base
-        height = grid((room - (count - 1) * STRAP_SPACE) / count - 2.5)
+        base = max(self.metal_bottom, RAIL_TOP + STRAP_SPACE + 10)
+        room = self.metal_top - base - (count - 1) * STRAP_SPACE
+        heights = [grid(room * share / sum(self.shares) - 2.5) for share in self.shares]
 
         # Narrow fingers: the straps run on above the active, and the contact
         # columns climb to reach them. The gate rails below stay clear.
-        if height < MIN_STRAP:
-            height = MIN_STRAP
-            top = base + count * height + (count - 1) * STRAP_SPACE
+        if min(heights) < MIN_STRAP:
+            heights = [MIN_STRAP * share // min(self.shares) for share in self.shares]
+            top = base + sum(heights) + (count - 1) * STRAP_SPACE
             for column in self.columns:
                 if not column.dummy:
-                    self.shapes.add(layers.METAL1, db.Box(column.x - COLUMN_WIDTH // 2, self.metal_top,
-                                                          column.x + COLUMN_WIDTH // 2, top))
-        real_islands = [island for island in self.islands if not island["dummy"]]
-        left, right = real_islands[0]["start"], real_islands[-1]["stop"]
-        for index, net in enumerate(order):
-            bottom = base + index * (height + STRAP_SPACE)
-            strap = db.Box(left, bottom, right, bottom + height)
-            self.shapes.add(layers.METAL2, strap)
-            self.straps[net] = strap
+                    half_width = column.metal_width // 2
+                    self.half.add(layers.METAL1, db.Box(column.x - half_width, self.metal_top,
+                                                        column.x + half_width, top))
+        left = self.islands[1]["start"]
+        bottom = base
+        for index, net in enumerate(level_nets):
+            right = -(STRAP_SPACE // 2) if isinstance(levels[index], tuple) else 0
+            strap = db.Box(left, bottom, right, bottom + heights[index])
+            self.half.add(layers.METAL2, strap)
+            self.half_straps[net] = strap
+            bottom = strap.top + STRAP_SPACE
         for column in self.columns:
             if column.dummy:
                 continue
-            strap = self.straps[column.net]
-            overlap = db.Box(column.x - COLUMN_WIDTH // 2, strap.bottom,
-                             column.x + COLUMN_WIDTH // 2, strap.top)
-            inner = overlap.enlarged(0, -METAL_OVER_VIA)
+            strap = self.half_straps[column.net]
+            inner = db.Box(column.x, strap.bottom, column.x, strap.top).enlarged(0, -METAL_OVER_VIA)
             for y in centred_positions(inner.bottom, inner.top, VIA, VIA + VIA_SPACE):
-                self.shapes.add(layers.VIA1, cut_box(column.x, y, VIA))
+                for x in column.via_xs:
+                    self.half.add(layers.VIA1, cut_box(x, y, VIA))
 
     @property
     def span(self):
-        return self.islands[0]["start"], self.islands[-1]["stop"]
+        return self.islands[0]["start"], -self.islands[0]["start"]
 
     def ring_box(self):
         """Inner edge of the guard ring."""
