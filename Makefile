@@ -10,7 +10,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 LEFS := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all views models check-models test size size-smoke study-stage check check-guard study-transient clean
+.PHONY: all views models check-models test size size-smoke study-stage check check-guard check-mirror check-core study-transient clean
 
 all: $(GDS) $(NETLISTS) $(LEFS) build/models/transformer.lib
 
@@ -49,7 +49,7 @@ study-stage:
 test: size-smoke
 	$(PYTHON) -m pytest -q tests
 
-check: all test check-models
+check: all test check-models check-mirror check-core
 	$(SIGNOFF) run signoff/driver.toml
 	@echo "OPEN ITEMS (signoff/pending)"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending
@@ -61,10 +61,37 @@ check-guard:
 	  $(PYTHON) -m aitch_bias.checks.guard_ring build/gds/$$cell.gds --cell $$cell || exit 1; \
 	done
 
+# Side B of every cell must be the mirror image of side A.
+check-mirror:
+	@for cell in $(CELLS); do \
+	  $(PYTHON) -m aitch_bias.cli build designs/$$cell.toml --out build > /dev/null || exit 1; \
+	  $(PYTHON) -m aitch_bias.checks.mirror build/gds/$$cell.gds --cell $$cell > build/mirror_$$cell.txt \
+	    || { cat build/mirror_$$cell.txt; exit 1; }; \
+	  echo "$$cell: $$(tail -1 build/mirror_$$cell.txt)"; \
+	done
+
+# The halves of the extracted core must carry the same wiring capacitance, and the
+# common-source sources must sit within 4 mV of the vss pins at the bias of the transient study.
+check-core: all
+	@$(SIGNOFF) extract signoff/driver.toml $(CELLS) > /dev/null
+	@for cell in $(CELLS); do \
+	  $(PYTHON) -m aitch_bias.extracted wiring build/extracted/$$cell.spice --cell $$cell \
+	    --pairs dp:dn:0.5,d1p:d1n:0.3,gp:gn:0.3 > build/wiring_$$cell.txt \
+	    || { cat build/wiring_$$cell.txt; exit 1; }; \
+	  echo "$$cell: $$(tail -1 build/wiring_$$cell.txt)"; \
+	  $(PYTHON) -m aitch_bias.extracted source-drop build/extracted/$$cell.spice --cell $$cell --max-mv 4 \
+	    --run build/studies/source_drop/$${cell}_extracted > build/source_drop_$$cell.txt \
+	    || { cat build/source_drop_$$cell.txt; exit 1; }; \
+	  echo "$$cell: $$(grep '^source_drop_mv' build/source_drop_$$cell.txt), $$(tail -1 build/source_drop_$$cell.txt)"; \
+	done
+
 # STUDIES
 study-transient: all
 	$(SIGNOFF) extract signoff/driver.toml $(CELLS)
-	$(PYTHON) benches/transient_cost.py
+	$(PYTHON) benches/transient_cost.py --repeats 3
+	$(PYTHON) benches/transient_cost.py --corner ss
+	$(PYTHON) benches/transient_cost.py --corner ff
+	bash doc/studies/transient_cost/gate_capacitance.sh
 
 clean:
 	rm -rf build

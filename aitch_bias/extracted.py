@@ -1,0 +1,474 @@
+"""Readings of an extracted cascode core: wiring capacitance by net and source drop at bias."""
+
+import argparse
+import json
+import math
+import re
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .runner import RunFailed, kit_environment
+
+ROOT = Path(__file__).resolve().parents[1]
+REPORT = ROOT / "build" / "signoff" / "driver" / "report.json"
+STUDIES = ROOT / "build" / "studies" / "source_drop"
+
+PORTS = ("gp", "gn", "vg2", "dp", "dn", "vss")
+GROUND = "0"
+LABEL_NODE = re.compile(r"^(\w+?)__label\d+x[tn]\d+$")
+PLAIN_NET = re.compile(r"^[a-z][a-z0-9_]*$")
+VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[tgkmunpfa])?f?$")
+SCALE = {None: 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "mil": 25.4e-6,
+         "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+FEMTO = 1e15
+
+# PEX AGREEMENT
+AGREE_FF = 0.01
+AGREE_RELATIVE = 1e-3
+
+# BIAS OF THE TRANSIENT COST STUDY
+VG1 = 0.9          # V
+VG2 = 2.3          # V
+VDD = 2.5          # V
+FREQUENCY = 24e9   # Hz
+L_OUTPUT = 3e-9    # H, output winding end to end
+Q_OUTPUT = 15
+COMMON_SOURCE_MODEL = "sg13_lv_nmos"
+HANG_S = 300
+
+
+class ExtractedError(Exception):
+    """The netlist or the run cannot be read."""
+
+
+@dataclass
+class Element:
+    name: str
+    line: int
+    nodes: list
+    model: str = ""
+    value: float = math.nan
+
+
+@dataclass
+class Cell:
+    name: str
+    path: Path
+    ports: list
+    elements: list = field(default_factory=list)
+
+    def net(self, node):
+        if node in self.ports or node == GROUND:
+            return node
+        if match := LABEL_NODE.match(node):
+            return match.group(1)
+        if PLAIN_NET.match(node) and "__" not in node:
+            return node
+        raise ExtractedError(f"{self.path}: node {node} of {self.name} belongs to no net")
+
+    def of_kind(self, letter):
+        return [element for element in self.elements if element.name[0] == letter]
+
+
+# NETLIST
+
+def value_of(text, where):
+    match = VALUE.match(text)
+    if not match:
+        raise ExtractedError(f"{where}: value '{text}' is not a number")
+    value = float(match.group(1)) * SCALE[match.group(2)]
+    if not math.isfinite(value) or value < 0:
+        raise ExtractedError(f"{where}: value '{text}' is not a finite number, 0 or more")
+    return value
+
+
+def logical_lines(path):
+    lines = []
+    for number, raw in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        line = raw.strip().lower()
+        if line.startswith("+"):
+            if not lines:
+                raise ExtractedError(f"{path}:{number}: continuation line with nothing before it")
+            lines[-1][1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append([number, line])
+    return lines
+
+
+def element_of(tokens, where):
+    name = tokens[0]
+    kind = name[0]
+    if kind in "rc":
+        if len(tokens) < 4:
+            raise ExtractedError(f"{where}: {name} needs two nodes and a value")
+        return Element(name, 0, tokens[1:3], value=value_of(tokens[3], where))
+    if kind == "x":
+        parameters = [index for index, token in enumerate(tokens) if "=" in token]
+        end = parameters[0] if parameters else len(tokens)
+        if end < 3:
+            raise ExtractedError(f"{where}: {name} needs nodes and a subcircuit")
+        return Element(name, 0, tokens[1:end - 1], model=tokens[end - 1])
+    raise ExtractedError(f"{where}: element {name} is neither R, C nor X")
+
+
+def read_cell(path, name):
+    path = Path(path)
+    name = name.lower()
+    if not path.is_file():
+        raise ExtractedError(f"no netlist {path}")
+
+    cells = []
+    inside = None
+    for number, line in logical_lines(path):
+        tokens = line.split()
+        where = f"{path}:{number}"
+        if tokens[0] == ".subckt":
+            if inside is not None:
+                raise ExtractedError(f"{where}: .subckt inside {inside.name}")
+            if len(tokens) < 2:
+                raise ExtractedError(f"{where}: .subckt without a name")
+            inside = Cell(tokens[1], path, [token for token in tokens[2:] if "=" not in token])
+        elif tokens[0] == ".ends":
+            if inside is None:
+                raise ExtractedError(f"{where}: .ends outside a subcircuit")
+            cells.append(inside)
+            inside = None
+        elif inside is not None and inside.name == name:
+            if tokens[0].startswith("."):
+                raise ExtractedError(f"{where}: {tokens[0]} inside {name} is not read")
+            element = element_of(tokens, where)
+            element.line = number
+            inside.elements.append(element)
+    if inside is not None:
+        raise ExtractedError(f"{path}: {inside.name} has no .ends")
+
+    found = [cell for cell in cells if cell.name == name]
+    if not found:
+        raise ExtractedError(f"no subckt {name} in {path}")
+    if len(found) > 1:
+        raise ExtractedError(f"subckt {name} is defined {len(found)} times in {path}")
+    cell = found[0]
+    for element in cell.elements:
+        for node in element.nodes:
+            cell.net(node)
+    return cell
+
+
+# WIRING
+
+@dataclass
+class Wiring:
+    nets: list
+    pairs: dict          # (net, net) sorted -> fF
+    own: dict            # net -> fF between two nodes of that net
+    capacitors: int
+
+    def of(self, net):
+        return sum(value for pair, value in self.pairs.items() if net in pair)
+
+    def couplings(self, net):
+        found = [(value, pair[1] if pair[0] == net else pair[0])
+                 for pair, value in self.pairs.items() if net in pair]
+        return sorted(found, key=lambda item: (-item[0], item[1]))
+
+    @property
+    def total(self):
+        return sum(self.pairs.values())
+
+
+def wiring(cell):
+    nets = {cell.net(node) for element in cell.elements for node in element.nodes}
+    nets.update(cell.ports)
+    ordered = list(cell.ports) + sorted(nets - set(cell.ports))
+
+    pairs = {}
+    own = {}
+    capacitors = cell.of_kind("c")
+    if not capacitors:
+        raise ExtractedError(f"no capacitor in {cell.name} of {cell.path}, so there is no wiring to read")
+    for capacitor in capacitors:
+        first, second = (cell.net(node) for node in capacitor.nodes)
+        value = capacitor.value * FEMTO
+        if first == second:
+            own[first] = own.get(first, 0.0) + value
+        else:
+            pair = tuple(sorted((first, second)))
+            pairs[pair] = pairs.get(pair, 0.0) + value
+    return Wiring(ordered, pairs, own, len(capacitors))
+
+
+def parse_pairs(text):
+    pairs = []
+    for item in text.split(","):
+        fields = item.strip().lower().split(":")
+        if len(fields) != 3 or not fields[0] or not fields[1]:
+            raise ExtractedError(f"pair '{item}' is not P:N:LIMIT")
+        try:
+            limit = float(fields[2])
+        except ValueError:
+            raise ExtractedError(f"limit of pair '{item}' is not a number") from None
+        if not math.isfinite(limit) or limit < 0:
+            raise ExtractedError(f"limit of pair '{item}' must be a finite number of fF, 0 or more")
+        pairs.append((fields[0], fields[1], limit))
+    return pairs
+
+
+def pex_figure(report, cell):
+    key = f"{cell}.wiring_fF"
+    if not report.is_file():
+        return None, f"no {report}"
+    try:
+        data = json.loads(report.read_text())
+    except (OSError, ValueError) as error:
+        return None, f"{report} is not readable JSON ({error})"
+    tables = [data.get("figures", {})] + [check.get("figures", {})
+                                          for check in data.get("checks", {}).values()
+                                          if isinstance(check, dict)]
+    for table in tables:
+        if isinstance(table, dict) and key in table:
+            value = table[key]
+            if isinstance(value, dict):
+                value = value.get("value")
+            if isinstance(value, (int, float)) and math.isfinite(value):
+                return float(value), str(report)
+            return None, f"{key} in {report} is not a number: {value!r}"
+    return None, f"no {key} in {report}"
+
+
+def run_wiring(arguments):
+    pairs = parse_pairs(arguments.pairs) if arguments.pairs else []
+    cell = read_cell(arguments.netlist, arguments.cell)
+    reading = wiring(cell)
+    for first, second, _ in pairs:
+        for net in (first, second):
+            if net not in reading.nets:
+                raise ExtractedError(f"net {net} of pair {first}:{second} is not in {cell.name}")
+
+    print(f"{cell.name} in {cell.path}: {reading.capacitors} capacitors on {len(reading.nets)} nets")
+    for net in reading.nets:
+        print(f"{net}_wiring_ff = {reading.of(net):.3f}")
+        largest = reading.couplings(net)[:3]
+        if largest:
+            print(f"  largest couplings: {', '.join(f'{other} {value:.3f}' for value, other in largest)}")
+    for net in sorted(reading.own):
+        print(f"{net}_self_ff = {reading.own[net]:.3f} (both ends on {net}, left out of the sums)")
+    print(f"total_wiring_ff = {reading.total:.3f}")
+
+    report = Path(arguments.report)
+    figure, source = pex_figure(report, cell.name)
+    if figure is None:
+        print(f"pex figure not compared: {source}")
+    else:
+        difference = reading.total - figure
+        agrees = abs(difference) <= AGREE_FF + AGREE_RELATIVE * abs(figure)
+        print(f"pex_wiring_ff = {figure:.3f} from {source}, "
+              f"{'agrees' if agrees else 'disagrees'} (difference {difference:+.3f} fF)")
+        # The report can be of a later drawing than the netlist read here.
+        simulated = report.parent / "netlists" / f"{cell.name}.spice"
+        if simulated.is_file() and simulated.read_bytes() != cell.path.read_bytes():
+            print(f"  note: {simulated}, which that run extracted, differs from {cell.path}")
+
+    if not pairs:
+        return 0
+    failed = False
+    for first, second, limit in pairs:
+        difference = abs(reading.of(first) - reading.of(second))
+        passed = difference <= limit + 1e-9
+        failed |= not passed
+        print(f"{first}:{second} difference_ff = {difference:.3f}, limit {limit:g}, "
+              f"{'pass' if passed else 'FAIL'}")
+    print("WIRING FAIL" if failed else "WIRING PASS")
+    return 1 if failed else 0
+
+
+# SOURCE DROP
+
+@dataclass
+class CommonSource:
+    name: str
+    gate_net: str
+    source: str
+
+    @property
+    def probe(self):
+        """The source node as the deck names it, or None on the vss port."""
+        return None if self.source == "vss" else f"v(x1.{self.source})"
+
+
+def common_source_devices(cell):
+    devices = []
+    for instance in cell.of_kind("x"):
+        if instance.model != COMMON_SOURCE_MODEL:
+            continue
+        if len(instance.nodes) != 4:
+            raise ExtractedError(f"{cell.path}:{instance.line}: {instance.name} has "
+                                 f"{len(instance.nodes)} nodes, {COMMON_SOURCE_MODEL} has d g s b")
+        gate_net = cell.net(instance.nodes[1])
+        if gate_net not in ("gp", "gn"):
+            continue
+        on_vss = [node for node in (instance.nodes[0], instance.nodes[2]) if cell.net(node) == "vss"]
+        if len(on_vss) != 1:
+            raise ExtractedError(f"{cell.path}:{instance.line}: {instance.name} has its gate on {gate_net} "
+                                 f"and {len(on_vss)} of drain and source on vss, expected 1")
+        devices.append(CommonSource(instance.name, gate_net, on_vss[0]))
+    if not devices:
+        raise ExtractedError(f"no common-source device ({COMMON_SOURCE_MODEL} with its gate on gp or gn) "
+                             f"in {cell.name}")
+    return devices
+
+
+def winding_resistance():
+    return 2 * math.pi * FREQUENCY * L_OUTPUT / Q_OUTPUT / 2
+
+
+def source_drop_deck(cell, netlist, devices):
+    probes = {"v_dp_v": "v(dp)", "v_dn_v": "v(dn)", "idd_ma": "-1e3*i(vdd)",
+              "idd_p_ma": "1e3*i(vfeedp)", "idd_n_ma": "1e3*i(vfeedn)"}
+    for index, device in enumerate(devices):
+        if device.probe is not None:
+            probes[f"source_{index}_v"] = device.probe
+    measures = "\n".join(f"let {name} = {expression}\necho \"{name} = $&{name}\""
+                         for name, expression in probes.items())
+    deck = f"""source drop of {cell.name} at the bias of the transient cost study
+.lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
+.temp 27
+.include "{Path(netlist).resolve()}"
+
+* BIAS
+Vgp gp 0 {VG1}
+Vgn gn 0 {VG1}
+Vg2 vg2 0 {VG2}
+Vdd vdd 0 {VDD}
+
+* OUTPUT WINDING HALVES AT DC
+* omega L / Q / 2 for L = {L_OUTPUT:g} H end to end, Q = {Q_OUTPUT} at {FREQUENCY:g} Hz
+Vfeedp vdd feedp 0
+Rfeedp feedp dp {winding_resistance()!r}
+Vfeedn vdd feedn 0
+Rfeedn feedn dn {winding_resistance()!r}
+
+* CORE
+X1 gp gn vg2 dp dn 0 {cell.name}
+
+.control
+set num_threads=1
+op
+{measures}
+quit 0
+.endc
+.end
+"""
+    return deck, list(probes)
+
+
+def read_figures(log, names, where):
+    figures = {}
+    for name in names:
+        match = re.search(rf"^{name} = (.*)$", log, re.M)
+        if not match:
+            raise ExtractedError(f"{name} was not printed, see {where}")
+        text = match.group(1).strip()
+        try:
+            value = float(text)
+        except ValueError:
+            raise ExtractedError(f"{name} = '{text}' is not a number, see {where}") from None
+        if not math.isfinite(value):
+            raise ExtractedError(f"{name} = {text}, see {where}")
+        figures[name] = value
+    if match := re.search(r"^\s*error\b.*$", log, re.M | re.I):
+        raise ExtractedError(f"ngspice reported '{match.group(0).strip()}', see {where}")
+    return figures
+
+
+def simulate(folder, deck, names):
+    try:
+        environment, spiceinit = kit_environment()
+    except RunFailed as error:
+        raise ExtractedError(str(error)) from None
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(spiceinit, folder / ".spiceinit")
+    (folder / "deck.sp").write_text(deck)
+    log_path = folder / "ngspice.log"
+    try:
+        with log_path.open("w") as log:
+            result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+                                    stdout=log, stderr=subprocess.STDOUT, timeout=HANG_S)
+    except subprocess.TimeoutExpired:
+        raise ExtractedError(f"ngspice still running after {HANG_S} s, see {log_path}") from None
+    if result.returncode != 0:
+        raise ExtractedError(f"ngspice exited with {result.returncode}, see {log_path}")
+    return read_figures(log_path.read_text(errors="replace"), names, log_path)
+
+
+def run_source_drop(arguments):
+    if arguments.max_mv is not None and not (math.isfinite(arguments.max_mv) and arguments.max_mv >= 0):
+        raise ExtractedError(f"--max-mv {arguments.max_mv} must be a finite number of mV, 0 or more")
+    netlist = Path(arguments.netlist)
+    cell = read_cell(netlist, arguments.cell)
+    if tuple(cell.ports) != PORTS:
+        raise ExtractedError(f"ports of {cell.name} are {' '.join(cell.ports)}, expected {' '.join(PORTS)}")
+    devices = common_source_devices(cell)
+
+    folder = Path(arguments.run) if arguments.run else STUDIES / netlist.stem
+    deck, names = source_drop_deck(cell, netlist, devices)
+    figures = simulate(folder, deck, names)
+
+    drops = []
+    for index, device in enumerate(devices):
+        volts = 0.0 if device.probe is None else figures[f"source_{index}_v"]
+        drops.append((1e3 * volts, device))
+
+    print(f"{cell.name} in {netlist}, run in {folder}")
+    print(f"winding_half_ohm = {winding_resistance():.4f}")
+    for name in ("v_dp_v", "v_dn_v", "idd_ma", "idd_p_ma", "idd_n_ma"):
+        print(f"{name} = {figures[name]:.6g}")
+    for drop, device in drops:
+        node = "vss port" if device.probe is None else device.source
+        print(f"{device.name}: gate {device.gate_net}, source {node}, drop_mv = {drop:.4f}")
+    largest, device = max(drops, key=lambda item: item[0])
+    print(f"source_drop_mv = {largest:.4f}")
+    print(f"source_drop_instance = {device.name}")
+
+    if arguments.max_mv is None:
+        return 0
+    passed = largest <= arguments.max_mv
+    print(f"limit {arguments.max_mv:g} mV")
+    print("SOURCE DROP PASS" if passed else "SOURCE DROP FAIL")
+    return 0 if passed else 1
+
+
+# COMMAND
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m aitch_bias.extracted",
+                                     description="Read an extracted cascode core.")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    wiring_parser = commands.add_parser("wiring", help="wiring capacitance of each net")
+    wiring_parser.add_argument("netlist")
+    wiring_parser.add_argument("--cell", default="cascode_core")
+    wiring_parser.add_argument("--pairs", help="P:N:LIMIT_FF,... largest difference of two nets' wiring")
+    wiring_parser.add_argument("--report", default=str(REPORT), help="signoff report with the pex figure")
+
+    drop_parser = commands.add_parser("source-drop", help="source drop of the common-source devices")
+    drop_parser.add_argument("netlist")
+    drop_parser.add_argument("--cell", default="cascode_core")
+    drop_parser.add_argument("--max-mv", type=float)
+    drop_parser.add_argument("--run", help="run folder, default build/studies/source_drop/<netlist stem>")
+
+    arguments = parser.parse_args(argv)
+    command, label = {"wiring": (run_wiring, "WIRING"),
+                      "source-drop": (run_source_drop, "SOURCE DROP")}[arguments.command]
+    try:
+        return command(arguments)
+    except (ExtractedError, OSError) as error:
+        print(f"{label} ERROR: {error}", flush=True)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,183 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from aitch_bias import extracted
+
+CASES = Path(__file__).resolve().parent / "cases" / "extracted"
+SUMS = CASES / "wiring_sums.spice"
+
+
+def run(capsys, *argv):
+    code = extracted.main([str(item) for item in argv])
+    return code, capsys.readouterr().out
+
+
+def figure(output, name):
+    return float(re.search(rf"^{re.escape(name)} = (\S+)", output, re.M).group(1))
+
+
+# WIRING
+
+# wiring_sums.spice, in fF, each capacitor once:
+#   dp-dn 1.2 + 0.3 = 1.5, dp-vss 1.5, dn-vss 1.19, gp-gn 0.25 (250a on a continuation line),
+#   gp-vss 0.6, gn-0 0.89, d1p-d1n 2.0, d1p-vg2 0.5, d1n-vss 0.21
+#   dp 1.5 + 1.5 = 3.0 (the 0.4 from dp to dp is left out), dn 1.5 + 1.19 = 2.69,
+#   gp 0.25 + 0.6 = 0.85, gn 0.25 + 0.89 = 1.14, d1p 2.0 + 0.5 = 2.5, d1n 2.0 + 0.21 = 2.21,
+#   vg2 0.5, vss 1.5 + 1.19 + 0.6 + 0.21 = 3.5, 0 0.89
+#   total 8.64, half the 17.28 that the nets add up to; the 100 fF of subckt other never counts
+WORKED = {"dp": 3.0, "dn": 2.69, "gp": 0.85, "gn": 1.14, "d1p": 2.5, "d1n": 2.21, "vg2": 0.5,
+          "vss": 3.5, "0": 0.89}
+
+
+def test_wiring_sums(capsys, tmp_path):
+    code, output = run(capsys, "wiring", SUMS, "--report", tmp_path / "none.json")
+    assert code == 0
+    for net, value in WORKED.items():
+        assert figure(output, f"{net}_wiring_ff") == pytest.approx(value, abs=1e-9)
+    assert figure(output, "total_wiring_ff") == pytest.approx(8.64, abs=1e-9)
+    assert figure(output, "dp_self_ff") == pytest.approx(0.4, abs=1e-9)
+    assert "largest couplings: dp 1.500, vss 1.190\n" in output
+    assert "largest couplings: dp 1.500, dn 1.190, gp 0.600\n" in output
+    assert "pex figure not compared" in output
+
+
+def test_pex_figure_agrees_and_differs(capsys):
+    _, output = run(capsys, "wiring", SUMS, "--report", CASES / "report_agrees.json")
+    assert "pex_wiring_ff = 8.640" in output and "agrees" in output
+    _, output = run(capsys, "wiring", SUMS, "--report", CASES / "report_differs.json")
+    assert "pex_wiring_ff = 17.280" in output and "disagrees" in output
+
+
+@pytest.mark.parametrize("pairs, code, verdicts", [
+    ("d1p:d1n:0.3", 0, ["difference_ff = 0.290, limit 0.3, pass"]),        # p larger, inside
+    ("gp:gn:0.3", 0, ["difference_ff = 0.290, limit 0.3, pass"]),          # n larger, inside
+    ("dp:dn:0.3", 1, ["difference_ff = 0.310, limit 0.3, FAIL"]),          # p larger, past
+    ("gp:gn:0.28", 1, ["difference_ff = 0.290, limit 0.28, FAIL"]),        # n larger, past
+    ("dn:dp:0.32", 0, ["difference_ff = 0.310, limit 0.32, pass"]),
+    ("d1n:d1p:0.28", 1, ["difference_ff = 0.290, limit 0.28, FAIL"]),
+    ("dp:dn:0.32,gp:gn:0.28", 1, ["limit 0.32, pass", "limit 0.28, FAIL"]),
+])
+def test_wiring_pairs(capsys, tmp_path, pairs, code, verdicts):
+    result, output = run(capsys, "wiring", SUMS, "--pairs", pairs, "--report", tmp_path / "none.json")
+    assert result == code
+    for verdict in verdicts:
+        assert verdict in output
+    assert output.rstrip().endswith("WIRING PASS" if code == 0 else "WIRING FAIL")
+
+
+@pytest.mark.parametrize("argv, reason", [
+    ([CASES / "wiring_unmapped.spice"], "node a_120_n40# of cascode_core belongs to no net"),
+    ([CASES / "wiring_garbled.spice"], "value '0..6f' is not a number"),
+    ([CASES / "missing.spice"], "no netlist"),
+    ([CASES / "wiring_no_capacitors.spice"], "no capacitor in cascode_core"),
+    ([SUMS, "--cell", "nosuch_cell"], "no subckt nosuch_cell"),
+    ([SUMS, "--pairs", "dp:dq:0.3"], "net dq of pair dp:dq is not in cascode_core"),
+    ([SUMS, "--pairs", "dp:dn"], "is not P:N:LIMIT"),
+    ([SUMS, "--pairs", "dp:dn:nan"], "must be a finite number"),
+    ([SUMS, "--pairs", "dp:dn:0.3x"], "is not a number"),
+])
+def test_wiring_errors(capsys, argv, reason):
+    code, output = run(capsys, "wiring", *argv)
+    assert code == 2
+    assert output.startswith("WIRING ERROR: ")
+    assert reason in output
+    assert "WIRING PASS" not in output and "WIRING FAIL" not in output
+
+
+# SOURCE DROP
+
+# drop_first.spice: x0 (gp, source reached in the drain position) meets vss through 20 ohm and
+# x1 (gn) through 5 ohm; drop_second.spice swaps the two. One 4 um finger takes about 0.6 mA,
+# so the larger drop is near 0.6 mA * 20 ohm = 12 mV.
+def drops(output):
+    return dict(re.findall(r"^(x\d+): .*drop_mv = (\S+)$", output, re.M))
+
+
+@pytest.mark.parametrize("case, larger, smaller, side_larger, side_smaller", [
+    ("drop_first", "x0", "x1", "idd_p_ma", "idd_n_ma"),
+    ("drop_second", "x1", "x0", "idd_n_ma", "idd_p_ma"),
+])
+def test_largest_drop_is_picked(capsys, tmp_path, case, larger, smaller, side_larger, side_smaller):
+    code, output = run(capsys, "source-drop", CASES / f"{case}.spice", "--run", tmp_path)
+    assert code == 0
+    found = {name: float(value) for name, value in drops(output).items()}
+    assert set(found) == {"x0", "x1"}
+    assert figure(output, "source_drop_mv") == found[larger]
+    assert f"source_drop_instance = {larger}\n" in output
+
+    current_larger = figure(output, side_larger)
+    current_smaller = figure(output, side_smaller)
+    assert 0.45 < current_larger < 0.8 and 0.45 < current_smaller < 0.8
+    assert found[larger] == pytest.approx(current_larger * 20.0, rel=0.02)
+    assert found[smaller] == pytest.approx(current_smaller * 5.0, rel=0.02)
+    assert figure(output, "idd_ma") == pytest.approx(current_larger + current_smaller, rel=1e-3)
+    assert figure(output, "winding_half_ohm") == pytest.approx(15.0796, abs=1e-4)
+
+
+def test_limit_just_inside_and_just_past(capsys, tmp_path):
+    netlist = CASES / "drop_first.spice"
+    _, output = run(capsys, "source-drop", netlist, "--run", tmp_path)
+    drop = figure(output, "source_drop_mv")
+    assert 11.0 < drop < 14.0
+
+    code, output = run(capsys, "source-drop", netlist, "--run", tmp_path, "--max-mv", f"{drop * 1.01:.4f}")
+    assert code == 0 and output.rstrip().endswith("SOURCE DROP PASS")
+    code, output = run(capsys, "source-drop", netlist, "--run", tmp_path, "--max-mv", f"{drop * 0.99:.4f}")
+    assert code == 1 and output.rstrip().endswith("SOURCE DROP FAIL")
+
+
+def test_ngspice_failing(capsys, tmp_path):
+    code, output = run(capsys, "source-drop", CASES / "drop_ngspice_fails.spice", "--run", tmp_path,
+                       "--max-mv", 100)
+    assert code == 2
+    assert output.startswith("SOURCE DROP ERROR: ngspice exited with")
+    assert "source_drop_mv" not in output
+
+
+@pytest.mark.parametrize("argv, reason", [
+    ([CASES / "drop_no_common_source.spice"], "no common-source device"),
+    ([CASES / "drop_port_order.spice"], "ports of cascode_core are gp gn vg2 dn dp vss, expected"),
+    ([CASES / "missing.spice"], "no netlist"),
+    ([CASES / "drop_first.spice", "--cell", "nosuch_cell"], "no subckt nosuch_cell"),
+    ([CASES / "drop_first.spice", "--max-mv", "nan"], "--max-mv nan must be a finite number"),
+])
+def test_source_drop_errors_before_ngspice(capsys, tmp_path, argv, reason):
+    code, output = run(capsys, "source-drop", *argv, "--run", tmp_path)
+    assert code == 2
+    assert output.startswith("SOURCE DROP ERROR: ")
+    assert reason in output
+    assert not (tmp_path / "deck.sp").exists()
+
+
+def test_ngspice_missing(capsys, tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    code, output = run(capsys, "source-drop", CASES / "drop_first.spice", "--run", tmp_path)
+    assert code == 2
+    assert "SOURCE DROP ERROR: ngspice is not on PATH" in output
+
+
+def test_kit_missing(capsys, tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    code, output = run(capsys, "source-drop", CASES / "drop_first.spice", "--run", tmp_path)
+    assert code == 2
+    assert "SOURCE DROP ERROR: " in output and ".spiceinit is missing" in output
+
+
+LOG = "idd_ma = 1.24406\nsource_0_v = 0.0122087\n"
+
+
+@pytest.mark.parametrize("log, reason", [
+    ("idd_ma = 1.24406\n", "source_0_v was not printed"),
+    ("idd_ma = 1.24406\nsource_0_v = \n", "is not a number"),
+    ("idd_ma = 1.24406\nsource_0_v = nan\n", "source_0_v = nan"),
+    ("idd_ma = 1.2o406\nsource_0_v = 0.0122087\n", "is not a number"),
+    (LOG + "Error: no such vector x1.vss__label7xt1\n", "ngspice reported"),
+    ("", "idd_ma was not printed"),
+])
+def test_garbled_log(log, reason):
+    assert extracted.read_figures(LOG, ["idd_ma", "source_0_v"], "run.log") == {
+        "idd_ma": 1.24406, "source_0_v": 0.0122087}
+    with pytest.raises(extracted.ExtractedError, match=re.escape(reason)):
+        extracted.read_figures(log, ["idd_ma", "source_0_v"], "run.log")
