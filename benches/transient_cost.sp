@@ -22,8 +22,8 @@ transient cost of cascode_core between lumped transformers
 .param khalf_end={k*sqrt((1+khalf)/2)}
 
 * 100 ohm differential source
-Vsrcp srcp 0 SIN(0 {vsource/2} {freq})
-Vsrcn srcn 0 SIN(0 {-vsource/2} {freq})
+Vsrcp srcp 0 SIN(0 {vsource/2} {freq}) ac 0.5
+Vsrcn srcn 0 SIN(0 {-vsource/2} {freq}) ac 0.5 180
 Rsrcp srcp inp {rsource/2}
 Rsrcn srcn inn {rsource/2}
 
@@ -63,6 +63,25 @@ Rloadn outn 0 {rload/2}
 
 .control
 set num_threads=1
+
+* SMALL-SIGNAL GAIN
+* Transducer gain from the 1 V differential AC source: the available power is
+* 1/(8*100) W and the load takes |vout|^2/(2*100) W.
+ac lin 161 10g 50g
+let gain_db = db(2*(v(outp) - v(outn)))
+meas ac ss_gain_24g_db find gain_db at=24e9
+let ss_peak_db = vecmax(gain_db)
+let ss_peak_ghz = 0
+let index = 0
+while index < length(gain_db)
+  if gain_db[index] >= ss_peak_db
+    let ss_peak_ghz = frequency[index]/1e9
+  end
+  let index = index + 1
+end
+echo "ss_gain_24g_db = $&ss_gain_24g_db"
+echo "ss_peak_db = $&ss_peak_db"
+echo "ss_peak_ghz = $&ss_peak_ghz"
 
 * RUN
 rusage

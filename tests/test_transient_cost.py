@@ -15,8 +15,9 @@ GOOD = (CASES / "transient_cost_good.txt").read_text()
 
 def test_good_log():
     # 3.709 - 0.320 s over 2529 points, by hand 1.340 ms a point
-    points, wall = transient_cost.parse(GOOD, "good.log", outer_wall=4.0)
+    points, wall, figures = transient_cost.parse(GOOD, "good.log", outer_wall=4.0)
     assert points == 2529
+    assert figures["ss_peak_ghz"] == 23.5
     assert wall == pytest.approx(3.389)
     assert 1e3 * wall / points == pytest.approx(1.340, abs=1e-3)
 
@@ -29,6 +30,9 @@ def test_good_log():
     GOOD.replace("Accepted timepoints = 2529\n", ""),
     GOOD.replace("Total elapsed time (seconds) = 3.709 \n", ""),
     GOOD.replace("idd_ma = 5.59427\n", ""),
+    GOOD.replace("ss_gain_24g_db = 5.71234\n", ""),
+    GOOD.replace("ss_peak_ghz = 23.5", "ss_peak_ghz = 50"),
+    GOOD.replace("ss_peak_ghz = 23.5", "ss_peak_ghz = 10"),
 ])
 def test_missing_or_garbled_log_fails(text):
     with pytest.raises(SystemExit):
