@@ -9,8 +9,9 @@ transient cost of cascode_core between lumped transformers
 
 * STIMULUS AND TRANSFORMERS
 * The core presents about 12 to 16 fF differential at the gates and 15 fF at
-* the drains, so the tuned windings are 3 nH end to end rather than a few
-* hundred pH, and an AC sweep of this bench peaks at 23.5 GHz. The other
+* the drains of the schematic, so the tuned windings are 3 nH end to end rather
+* than a few hundred pH, and the small-signal gain of the schematic peaks near
+* 23.5 GHz. The extracted drains carry less, so its peak lies higher. The other
 * windings are 0.75 nH (2:1 step-up at the input, 1:2 step-down at the output).
 * Coupling is 0.7 end to end, each centre-tapped winding has halves coupled at
 * 0.5, and every winding has the series resistance of Q = 15 at 24 GHz.

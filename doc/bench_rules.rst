@@ -6,7 +6,7 @@ The power, psrr, psrr_twin and kick benches and the sweep and fit steps of the t
 Power bench
 -----------
 
-The power bench drives pa_driver and pa_classa, each with the lumped transformers at its ports, with a rising staircase of input power at 24 GHz. It prints p1db_dbm, backoff_saving_pct, pae_peak_pct, lv_vds_peak_v, the twin's figures, bias_error_mv and bias_match_mv. A run must fit in 6 minutes on one core, which leaves each block a few hundred nanoseconds of transient at most (the study Transient cost of the extracted cascode core, section Power bench budget, gives 66 to 268 ns for the core alone).
+The power bench drives pa_driver and pa_classa, each with the lumped transformers at its ports, with a rising staircase of input power at 24 GHz. It prints p1db_dbm, backoff_saving_pct, pae_peak_pct, lv_vds_peak_v, the twin's figures, bias_error_mv and bias_match_mv. A run must fit in 6 minutes on one core, which leaves each block about a hundred nanoseconds of transient at most (the study Transient cost of the extracted cascode core, section Power bench budget, gives 52 to 114 ns for the core alone).
 
 The bypass capacitors on VG2, Vbias and Vcont hold their nodes with time constants of microseconds, so within the run they barely move. In vg2_settling.sp a VG2 node with its pole at 50 kHz (τ = 3.18 µs) makes 2.7% of its move in 88 ns, is still 58 mV low at 90 ns and 56 mV low at 240 ns. The lv drain voltage follows VG2 almost one for one, so a bench that lets the bias settle by itself understates lv_vds_peak_v at the top steps. We start every step at its settled bias instead.
 
@@ -45,10 +45,10 @@ Supply rejection benches
 
 psrr (pa_driver) and psrr_twin (pa_classa) run ``ac`` on the VDD source around 1 MHz with no RF, and print vg1_rejection_db. Ripple reaches VG1 through the Vcont path, the VG2 path and the Mb1 drain path. At 1 MHz every filter is far above its pole, so the paths add nearly in phase. Each path is also run alone and checked against a hand calculation within 1 dB.
 
-Three in-phase paths at −32 dB sum to −22.46 dB (rhigh_bcs.sp), which misses the 26 dB row. rhigh has a first-order coefficient of −2300 ppm/K, so with bcs passives it is lowest hot. For w = 0.5 µm and l = 20 µm, rhigh_bcs.sp gives 42.7 kΩ at 85 °C against 56.9 kΩ at −40 °C, which costs a one-pole path 2.5 dB of rejection. The ff corner, cold, is therefore not the worst case of the filters.
+Three in-phase paths at −32 dB sum to −22.46 dB (rhigh_bcs.sp), which misses the 26 dB row. rhigh has a first-order coefficient of −2300 ppm/K in the kit's resistor model, so with bcs passives it is lowest hot. For w = 0.5 µm and l = 20 µm, rhigh_bcs.sp gives 42.7 kΩ at 85 °C against 56.9 kΩ at −40 °C, which costs a one-pole path 2.5 dB of rejection. The ff corner, cold, is therefore not the worst case of the filters.
 
 1. Each path is budgeted at −36 dB at its worst case, so the in-phase sum is −26.46 dB (rhigh_bcs.sp). This leaves only 0.46 dB on the row, and the fit should aim below −36 dB where area allows.
-2. The worst case of a filter follows the temperature coefficient of its resistor. For rhigh it is bcs RES and CAP at 85 °C, and the path budgets and hand checks are taken there. rppd moves the other way but by only 0.16 dB over the range (rhigh_bcs.sp), so bcs at 85 °C binds the budget.
+2. The worst case of a filter follows the temperature coefficient of its resistor. For rhigh it is bcs RES and CAP at 85 °C, and the path budgets and hand checks are taken there. rppd moves the other way but by only 0.16 dB over the range (by calculation from the rppd resistances that rhigh_bcs.sp prints), so bcs at 85 °C binds the budget.
 3. psrr and psrr_twin run at the crossing of bcs passives at 85 °C, with ss and with ff transistors, and are held there to 26 dB. This crossing is run with the crossings study, and a block that fails there is mended and the case kept as a row, or listed.
 4. psrr adds a driven figure, vg1_rejection_drive_db, the rejection at 1 MHz at tt with the RF input at the input power of P1dB. Its own row holds it to 26 dB.
 5. ``ac`` cannot carry the RF drive, and a transient over one period at 1 MHz is about 24,000 RF cycles, far past the budget of a run. The driven figure is built from two parts. The first is the ``ac`` transfer at rest from VDD to each bypassed node (Vcont, VG2, Vbias), which the drive does not change because these filters are linear and carry no RF. The second is the sensitivity of mean VG1 to each of these nodes under drive, from a pair of short transients at P1dB with the node preset a step δ above and below its settled value (rules 1 to 3 of the power bench). The figure is the magnitude of the complex sum at 1 MHz.
@@ -65,7 +65,7 @@ The first-nanosecond peak includes the direct response to the kick, which can be
 2. The late ratio is taken as met when the 15 to 20 ns peak is below 0.1% of the first-nanosecond peak, so that numerical noise on a response that has died away cannot fail the row. The deck sets vntol at least ten times below that floor.
 3. For pa_driver the bench runs a second time with VG1 and VG2 at the top of the fitted curve, and prints cm_decay_ratio_high and cm_late_ratio_high, held to the same limits. The raised point is reached through the network's own inputs, by raising Vcont in the bench until VG1 is at the top of the curve, with VG2 following through R3 as it does under drive. Ideal sources on VG1 or VG2 must not be used, because they would short the common-mode loop through the bias network, which is the loop under test.
 4. Besides the copy with a negative resistance on the common-mode node, a second copy carries a weaker negative resistance, set so that its mode grows slowly enough to pass the 0.1 ratio. It must fail the late ratio. Both copies run at the quiescent and at the raised bias, and the clean bench must pass at both.
-5. A 20 ns run is four times the span of the first timing of the extracted core. The study Transient cost of the extracted cascode core measured 1.3 to 2.8 ms per point at a 2 ps maximum step, so 20 ns (10,000 points) costs 13 to 28 s for the core alone (by calculation), close to the 30 s budget of a kick run before the rest of the block is counted. The bench is timed on the first extracted block. If it is over budget the maximum step is raised, since the pulse edges still force fine steps at the kick, and the windows are not shortened.
+5. A 20 ns run is four times the span of the first timing of the extracted core. The study Transient cost of the extracted cascode core measured 3.15 to 3.6 ms per point on the extracted core at a 2 ps maximum step, so 20 ns (10,000 points) costs 32 to 36 s for the core alone (by calculation), already over the 30 s budget of a kick run before the rest of the block is counted. The bench is timed on the first extracted block. If it is over budget the maximum step is raised, since the pulse edges still force fine steps at the kick, and the windows are not shortened.
 
 Own rows added
 --------------

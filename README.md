@@ -55,16 +55,19 @@ open items:
 | `make models` | writes models/transformer.lib from designs/stage.toml |
 | `aitch-bias transformer designs/stage.toml --out build/models/transformer.lib --loss` | the same models, and the least insertion loss each one claims |
 | `make study-stage` | S-parameters of the sized stage at every corner, per finger, with rfmode=0 and merged |
-| `make check-guard` | the guard ring rule on every built GDS |
-| `make study-transient` | times a 5 ns, 24 GHz transient of the extracted core |
+| `make check-guard` | the guard ring rule on every cell, drawn afresh |
+| `make check-mirror` | side n of every cell against the mirror image of side p, on every layer and pair of nets |
+| `make check-core` | extracts both cells; wiring capacitance of each pair of nets and the common-source drop at the quiescent bias, against their limits |
+| `make study-transient` | times a 5 ns, 24 GHz transient of the extracted core at every corner, with repeats, and reads its gate and drain capacitance |
 
 ## Benches and study decks
 
 | deck | prints |
 |---|---|
 | benches/sparam.sp with benches/sparam.py | s21_db at 24 GHz, k_min and mu_min from 1 to 50 GHz with where each is least, and vd1p_v, vd1n_v, idd_ma at the operating point |
-| benches/transient_cost.sp with benches/transient_cost.py | cost of a 5 ns, 24 GHz transient of cascode_core, with sanity figures |
-| doc/studies/gate_capacitance.sp | gate and drain capacitance of a core netlist at 24 GHz |
+| benches/transient_cost.sp with benches/transient_cost.py | cost of a 5 ns, 24 GHz transient of cascode_core, its small-signal gain and sanity figures |
+| doc/studies/transient_cost/gate_capacitance.sp with gate_capacitance.sh | gate and drain capacitance of the schematic, the schematic with pre_layout=0 and the extracted core at 24 GHz |
+| `python3 -m aitch_bias.extracted source-drop NETLIST --cell CELL` | the common-source drop and quiescent current of a core netlist at the bias of the transient cost bench |
 | doc/studies/review_cases/*.sp | the figures of the five review cases |
 | doc/studies/stage_sizing/merged_gate.sp | gate capacitance, gm and gate resistance of 24 fingers against one merged device |
 | doc/studies/stage_sizing/second_simulation.sh | the sparam bench through `signoff sim` on the sized stage at each corner |

@@ -4,7 +4,7 @@ The transformers of the stage are not drawn. Every bench attaches the project's 
 
 ## Geometry
 
-Each transformer is two stacked octagonal (or square) spirals of the same outer diameter: the primary on TopMetal2 and the secondary on TopMetal1, 2.8 µm below it. The design file gives the shape, the outer diameter, and for each winding the turns, width and spacing. One winding carries a centre tap: the secondary of the input transformer (VG1) and the primary of the output transformer (VDD).
+Each transformer is two stacked octagonal (or square) spirals of the same outer diameter: the primary on TopMetal2 and the secondary on TopMetal1, 2.8 µm below it (SG13G2 Process Specification, section 2.16). The design file gives the shape, the outer diameter, and for each winding the turns, width and spacing. One winding carries a centre tap: the secondary of the input transformer (VG1) and the primary of the output transformer (VDD).
 
 | subcircuit | pins | tapped winding |
 |---|---|---|

@@ -32,7 +32,7 @@ The deck is the VG2 node alone: R2 = 250 kΩ from VDD, R3 = 1 MΩ to VG1, and a 
 | implied_offset_mv (started at quiescent) | 58.4 |
 | implied_offset_preset_mv | 0.03 |
 
-After 88 ns of a 3.2 µs time constant, VG2 has made under 3% of its move and is still 58 mV low. At 240 ns, close to the longest (268 ns) that the transient cost study (Transient cost of the extracted cascode core, section Power bench budget) allows one block of the power run, it is still 56 mV low. The lv drain voltage follows VG2 almost one for one, so a bench of this length understates lv_vds_peak_v at the top steps by about that much. The implied offset (the mean current into the bypass capacitor times the node's DC resistance) reads the same 58 mV on the node started at rest and 0.03 mV on the preset node, so it tells a settled node from an unsettled one within a single short run.
+After 88 ns of a 3.2 µs time constant, VG2 has made under 3% of its move and is still 58 mV low. At 240 ns, twice the longest (114 ns) that the transient cost study (Transient cost of the extracted cascode core, section Power bench budget) allows one block of the power run, it is still 56 mV low. The lv drain voltage follows VG2 almost one for one, so a bench of this length understates lv_vds_peak_v at the top steps by about that much. The implied offset (the mean current into the bypass capacitor times the node's DC resistance) reads the same 58 mV on the node started at rest and 0.03 mV on the preset node, so it tells a settled node from an unsettled one within a single short run.
 
 ## R2, least power inside the gain window
 
@@ -84,7 +84,7 @@ One rhigh resistor (w = 0.5 µm, l = 20 µm) and, for comparison, one rppd of th
 | sum_32_db | −22.46 |
 | sum_36_db | −26.46 |
 
-The kit gives rhigh a first-order coefficient of −2300 ppm/K, so with bcs passives it is lowest hot, 34% below typical against 13% below when cold. With the bcs cmim at 0.9 of its typical value, a pole placed at 50 kHz nominal moves to 63.6 kHz at bcs −40 °C and to 84.6 kHz at bcs 85 °C (by calculation from these figures). A one-pole rhigh path therefore loses 2.5 dB of rejection at 85 °C against −40 °C. rppd runs the other way (+170 ppm/K) but moves only 0.16 dB over the range, so bcs at 85 °C is the binding case of the budget. Three in-phase paths at −32 dB sum to −22.46 dB and miss the 26 dB row by 3.5 dB. At −36 dB each they sum to −26.46 dB, a margin of only 0.46 dB.
+The kit's resistor model gives rhigh a first-order coefficient of −2300 ppm/K, so with bcs passives it is lowest hot, 34% below typical against 13% below when cold (by calculation from the resistances of rhigh_typ.sp and rhigh_bcs.sp). With the bcs cmim at 0.9 of its typical value (the kit's capacitor corner library), a pole placed at 50 kHz nominal moves to 63.6 kHz at bcs −40 °C and to 84.6 kHz at bcs 85 °C (by calculation from these figures). A one-pole rhigh path therefore loses 2.5 dB of rejection at 85 °C against −40 °C. rppd runs the other way (+170 ppm/K) but moves only 0.16 dB over the range, so bcs at 85 °C is the binding case of the budget. Three in-phase paths at −32 dB sum to −22.46 dB and miss the 26 dB row by 3.5 dB. At −36 dB each they sum to −26.46 dB, a margin of only 0.46 dB.
 
 Moving a one-pole path from −32 dB at −40 °C to −36 dB at 85 °C asks for 4 + 2.49 dB more filtering, which takes its nominal pole from 50 kHz to about 24 kHz and its time constant to about 6.7 µs (by calculation). This makes the settling of R1 slower still.
 

@@ -75,7 +75,7 @@ The objective is S21 at 24 GHz at ss at the quiescent bias. A stage is feasible 
 | command | `make size`, that is `aitch-bias size --trials 480 --seed 1` |
 | trials | 487 asked, 480 simulated, 7 refused, 0 failed, 480 feasible |
 | best S21 at ss after 100, 200, 300, 400, 480 simulated trials (build/size/trials.csv) | 4.41, 4.83, 5.06, 5.23, 5.24 dB |
-| wall time | 1090 s of search, 18 min 11 s for the whole `make size` from a clean clone, on 8 workers with one ngspice thread each; an earlier run with the same seed gave an identical build/size/trials.csv in 1092 s |
+| wall time | 1090 s of search (printed by `make size`), and 18 min 11 s for `time make size` in a clean clone, on 8 workers with one ngspice thread each. An earlier run with the same seed gave an identical build/size/trials.csv in 1092 s; its files were not kept. |
 
 Read from build/size/trials.csv of that run: the seven refused candidates had a winding that is already capacitive at 24 GHz (six) or a winding whose two closed forms differ by 15% (one). The search is deterministic for a seed, because the batch size is fixed at eight whatever the core count. Its figures are in build/size/trials.csv, one row a trial.
 

@@ -12,61 +12,57 @@ The testbench benches/transient_cost.sp places the core between two lumped trans
 - Both transformers have k = 0.7 end to end, 0.5 between the halves of a centre-tapped winding, and the series resistance of Q = 15 at 24 GHz in every winding.
 - VG2 = 2.3 V comes from an ideal source.
 
-The tuned windings are 3 nH rather than a few hundred pH, because this core is small. At the quiescent point it presents 32.5 fF at gp in the schematic, 24.7 fF extracted, and 29.8 and 29.1 fF at dp (the deck gate_capacitance.sp, see below), and 3 nH end to end resonates 15 fF differential at 24 GHz. The small-signal gain of the bench peaks at 23.5 GHz on both netlists (pilot/tuning_*.log).
+The tuned windings are 3 nH rather than a few hundred pH, because this core is small. At the quiescent point it presents 32.5 fF at gp in the schematic and 24.5 fF extracted, and 29.8 and 18.1 fF at dp (gate_capacitance.sh, see below). 3 nH end to end resonates 15 fF differential at 24 GHz. Before each transient the deck runs an AC sweep from 10 to 50 GHz and prints the transducer gain at 24 GHz and the frequency of its peak. The windings were chosen for the schematic, whose gain peaks at 23.5 GHz. The extracted drains carry less capacitance than the schematic's, so the extracted netlist peaks at 29.75 GHz and its gain at 24 GHz is 0.5 dB lower.
 
-The run is `tran 1p 5n 0 2p` with `set num_threads=1`. The time points are ngspice's accepted time points. The wall time is the difference of ngspice's elapsed clock, printed by `rusage` just before and just after the transient, so it leaves out netlist loading and includes the initial operating point. The corners swap the MOS library (mos_tt, mos_ss, mos_ff) and set the temperature of the binding corner (27, 85 and −40 °C). The bench holds no kit resistor or capacitor, so the RES and CAP corners do not apply.
+The run is `tran 1p 5n 0 2p` with `set num_threads=1`. The time points are ngspice's accepted time points. The wall time is the difference of ngspice's elapsed clock, printed by `rusage` just before and just after the transient, so it leaves out netlist loading and the AC sweep and includes the initial operating point. The corners swap the MOS library (mos_tt, mos_ss, mos_ff) and set the temperature of the binding corner (27, 85 and −40 °C). The bench holds no kit resistor or capacitor, so the RES and CAP corners do not apply.
 
 Every run has its own folder under build/studies/transient_cost/, named below, holding the deck as run, the kit's .spiceinit and ngspice.log.
 
 ## Results
 
+All figures are of the mirrored drawing of the core (doc/cascode_core.md), from `make study-transient` on an otherwise idle machine. The tt runs were made four times each (the folders with the suffixes _1 to _3 are the repeats).
+
 | run | netlist | corner | time points | wall time (s) | ms per point |
 |---|---|---|---|---|---|
-| extracted_tt | extracted | tt | 2529 | 3.39 | 1.34 |
-| schematic_tt | schematic | tt | 2528 | 4.80 | 1.90 |
-| extracted_ss | extracted | ss | 2528 | 3.77 | 1.49 |
-| extracted_ff | extracted | ff | 2531 | 3.46 | 1.37 |
+| schematic_tt | schematic | tt | 2528 | 6.46 | 2.56 |
+| schematic_tt_1 to _3 | schematic | tt | 2528 | 6.03 to 6.61 | 2.39 to 2.61 |
+| extracted_tt | extracted | tt | 2529 | 7.97 | 3.15 |
+| extracted_tt_1 to _3 | extracted | tt | 2529 | 8.41 to 9.11 | 3.33 to 3.60 |
+| schematic_ss | schematic | ss | 2527 | 6.07 | 2.40 |
+| extracted_ss | extracted | ss | 2528 | 7.99 | 3.16 |
+| schematic_ff | schematic | ff | 2529 | 5.42 | 2.14 |
+| extracted_ff | extracted | ff | 2530 | 8.62 | 3.41 |
 
-The step stayed at the 2 ps maxstep for all but about 30 points of every run, so the point count is set by the maxstep (2500 for 5 ns). The CPU time that ngspice reports for the transient is within 0.5% of the wall time in every run, so ngspice never waited. The cost still moves by nearly a factor of two between identical runs on this machine, which shares its host with other work. Three more runs of each tt deck, made on the previous drawing of the core (its vss pin on the ring and no shield strap, otherwise the same devices), show the spread:
+The step stayed at the 2 ps maximum for all but a few points of every run, so the point count is set by the maximum step (2500 for 5 ns). The transient analysis time that ngspice reports in each log lies within 0.6 s of the wall time above, so ngspice spent the time solving. Repeats of one deck spread by up to 14% on this machine, which shares its host with other work.
 
-| run | ms per point, schematic | ms per point, extracted |
-|---|---|---|
-| repeats/*_tt_1 | 2.34 | 2.82 |
-| repeats/*_tt_2 | 2.10 | 1.74 |
-| repeats/*_tt_3 | 2.34 | 1.47 |
-
-The extracted netlist is no dearer than the schematic here. It adds 124 equations to 1065 (the RC mesh is small next to the internal nodes of 24 NQS RF devices) and needs slightly fewer Newton iterations per point. We take 2.8 ms per point as the planning figure for the extracted core and 1.3 ms as its best case. Per RF finger this is 0.06 to 0.12 ms, in line with the 3.85 ms for 60 fingers of the design review (F3).
+The extracted netlist costs 20 to 60% more per point than the schematic. It has 1174 circuit equations against 1065 (the RC mesh of the source strap, its Metal3 stack and the straps adds 109), and although it needs fewer Newton iterations (7877 against 8192 at tt), each factorisation costs more. We take 3.6 ms per point as the planning figure for the extracted core and 3.15 ms as its best case. Per RF finger this is 0.13 to 0.15 ms, in line with the 3.85 ms for 60 fingers of the design review (F3).
 
 ### Sanity figures
 
-Each figure is taken over the last 24 cycles (4 to 5 ns).
+The small-signal gain comes from the AC sweep. The other figures are taken over the last 24 cycles (4 to 5 ns) of the transient.
 
-| run | output amplitude (V, differential) | P_out (dBm) | I_VDD (mA) | V(d1p) mean (V) |
-|---|---|---|---|---|
-| schematic_tt | 0.266 | −4.51 | 5.93 | 0.762 |
-| extracted_tt | 0.271 | −4.35 | 5.59 | 0.765 |
-| extracted_ss | 0.180 | −7.92 | 4.34 | 0.727 |
-| extracted_ff | 0.383 | −1.34 | 6.94 | 0.832 |
+| run | gain at 24 GHz (dB) | gain peak (GHz) | output amplitude (V, differential) | P_out (dBm) | I_VDD (mA) | V(d1p) mean (V) |
+|---|---|---|---|---|---|---|
+| schematic_tt | 5.85 | 23.5 | 0.266 | −4.52 | 5.93 | 0.762 |
+| extracted_tt | 5.31 | 29.75 | 0.248 | −5.13 | 5.81 | 0.763 |
+| schematic_ss | 2.43 | 24.0 | 0.180 | −7.88 | 4.56 | 0.724 |
+| extracted_ss | 1.72 | 30.25 | 0.166 | −8.59 | 4.46 | 0.727 |
+| schematic_ff | 8.70 | 23.25 | 0.367 | −1.70 | 7.44 | 0.829 |
+| extracted_ff | 8.33 | 29.25 | 0.348 | −2.20 | 7.30 | 0.828 |
 
-- The transducer gain at −10 dBm is 5.5 dB (schematic) and 5.6 dB (extracted) at tt. The small-signal gain at 24 GHz was 5.8 dB (schematic) and 5.7 dB (extracted) in the pilot runs on the previous drawing (pilot/tuning_*.log), so the drive compresses the core by a few tenths of a dB. The lumped transformers are not matched, so these gains say nothing about the specification.
-- The extracted core draws 6% less VDD current than the schematic (5.59 against 5.93 mA at tt). In an operating point of the extracted bench (opcheck/op.sp, `op` in place of the transient) the common-source sources sit 12 to 13 mV above the vss pins, through the contacts, Via1 and the Metal2 source strap out to the cell edges, and this lowers V_GS by as much. On the previous drawing, with the vss pin on the thin ring, the drop was 15 to 23 mV and the current 10% low.
+- The transducer gain at −10 dBm in the transient (P_out plus 10 dB) is 5.49 dB on the schematic and 4.87 dB extracted at tt, 0.36 and 0.44 dB below the small-signal gain of the AC sweep. The two analyses of one deck agree within a few tenths of a dB, as they must below compression, so neither carries a factor of two or a sign error. The lumped transformers are not matched, so these gains say nothing about the specification.
+- The extracted core draws 2% less VDD current than the schematic (5.81 against 5.93 mA at tt). An operating point of the extracted core at this bias (`python3 -m aitch_bias.extracted source-drop`, doc/cascode_core.md) puts the common-source sources 2.1 to 3.5 mV above the vss pins, which lowers V_GS by as much.
 - V(d1p) sits near VG2 − V_GS2 at every corner.
-- The extracted gate capacitance is 24% below the schematic (24.7 against 32.5 fF at gp). The extracted instances carry pre_layout=0, which removes the model's allowance for layout capacitance, and the schematic with pre_layout=0 gives 23.7 fF. The extraction adds back only the gate wiring (about 2 fF), so the allowance is not replaced at the gates. At the drains it is, since the schematic gives 29.8 fF, the schematic with pre_layout=0 14.7 fF and the extracted netlist 29.1 fF. This does not change the cost, but the extracted core may show more gain than the silicon will (see the design review, section Findings of the work).
+- The extracted gate capacitance is 24% below the schematic (24.5 against 32.5 fF at gp). The extracted instances carry pre_layout=0, which removes the model's allowance for layout capacitance, and the schematic with pre_layout=0 gives 23.7 fF. The extraction adds back only the gate wiring (0.8 fF at this node), so the allowance is not replaced at the gates. At the drains it is not replaced either: the schematic gives 29.8 fF, the schematic with pre_layout=0 14.7 fF and the extracted netlist 18.1 fF, 39% below the schematic. The extracted core may therefore show more gain and a higher tuned frequency than the silicon will (see the design review, section Findings of the work).
 
 ## Command
 
-The extracted netlist was rebuilt before the runs, and came out identical to the one already in build/.
-
 ```
 cd /work/main
-python3 -m aitch_bias.cli build designs/cascode_core.toml --out build
-signoff extract signoff/driver.toml cascode_core
-python3 benches/transient_cost.py
-python3 benches/transient_cost.py --corner ss extracted
-python3 benches/transient_cost.py --corner ff extracted
+make study-transient
 ```
 
-The script prints `netlist corner, time points, wall s, ms per point` for each run. The repeats were run outside the script, with `ngspice -b transient_cost.sp NETLIST` in copies of the tt run folders (build/studies/transient_cost/repeats/), with PDK_ROOT=/opt/pdk, PDK=ihp-sg13g2 and OMP_NUM_THREADS=1, as the script sets them. The pilot decks and logs are in build/studies/transient_cost/pilot/ and are not committed. The capacitances come from doc/studies/gate_capacitance.sp, an `ac` run at 24 GHz with every port held at its bias, run as `ngspice -b gate_capacitance.sp NETLIST` in build/studies/gate_capacitance/ on cells/cascode_core.spice, on the extracted netlist, and on a copy of the schematic with pre_layout=0 on every instance.
+The target builds the cells, extracts both (`signoff extract signoff/driver.toml cascode_core cascode_core_1um`), runs `python3 benches/transient_cost.py --repeats 3`, then `--corner ss` and `--corner ff` on both netlists, and finally doc/studies/transient_cost/gate_capacitance.sh. The script prints, for each run, the time points, the wall time, the cost per point and the sanity figures above. gate_capacitance.sh runs gate_capacitance.sp (an `ac` run at 24 GHz with every port held at its bias) on cells/cascode_core.spice, on a copy of it with pre_layout=0 on every instance that the script writes, and on the extracted netlist, and prints the capacitance at gp and at dp of each.
 
 ## Machine
 
@@ -83,21 +79,21 @@ The architecture (Run budget) allows 6 minutes on one core for one extracted pow
 
 | cost (ms per point) | time points in 6 minutes | ns at 2 ps maxstep | ns at 40 points per 24 GHz cycle |
 |---|---|---|---|
-| 1.34 (extracted_tt) | 269k | 537 | 280 |
-| 2.8 (repeats/extracted_tt_1) | 127k | 255 | 133 |
+| 3.15 (extracted_tt) | 114k | 228 | 119 |
+| 3.6 (extracted_tt_2) | 100k | 200 | 104 |
 
 The full power run costs more than this core alone:
 
-- It holds two blocks, so each block gets at most half, 64k to 134k points, or 127 to 268 ns at 2 ps and 66 to 140 ns at 40 points per cycle.
+- It holds two blocks, so each block gets at most half, 50k to 57k points, or 100 to 114 ns at 2 ps and 52 to 59 ns at 40 points per cycle.
 - Each block adds feedback, the bias network (Mb1 pair, resistors, bypass and coupling capacitors) and the full transformer model with its skin-effect ladder, so the cost per point will rise further.
 - The sizing step may change the finger count. The cost grows roughly with the number of RF fingers, and F3 assumed 60 against the 24 here.
 
-The staircase of F3, 216k points per block, does not fit. It must be cut by a factor of about 2 to 3.5 before the added parts are counted, and the cost must be timed again on the first extracted pa_classa.
+The staircase of F3, 216k points per block, does not fit. It must be cut by a factor of about 4 (216k over 50k to 57k) before the added parts are counted, and the cost must be timed again on the first extracted pa_classa.
 
 ## Not run
 
-- The schematic at ss and ff, and repeats at ss and ff.
-- The full blocks, pa_driver and pa_classa, which are not drawn yet, and the project's transformer model, which is not generated yet.
+- The full blocks, pa_driver and pa_classa, which are not drawn yet, with the project's transformer model (models/transformer.lib) in place of the lumped transformers.
 - Any run at 40 points per cycle. Those columns scale the 2 ps cost and assume the cost per point does not depend on the step.
 - The crossings, Monte Carlo, the kit's other MOS corners (mos_sf, mos_fs) and the RES and CAP corners.
 - Other solver settings (KLU) and more than one thread.
+- cascode_core_1um, which is extracted by the target but not timed.
