@@ -128,7 +128,7 @@ def test_mirrored_toy_passes(tmp_path, capsys):
     assert "Metal2   dp:dn      dp 3.000 um^2, dn 3.000 um^2, not covered 0.000 um^2" in lines
     assert "Via2     dp:dn      dp 0.036 um^2, dn 0.036 um^2, not covered 0.000 um^2" in lines
     assert "Metal1   dp:dn      dp 0.500 um^2, dn 0.500 um^2, not covered 0.000 um^2" in lines
-    assert len(lines) == 1 + 2 * 5 + 3 + 1
+    assert len(lines) == 1 + 2 * 5 + 8 + 1   # header, routing layers twice, geometry-only layers, verdict
 
 
 def test_gate_pads_joined_through_poly_count_to_their_net(tmp_path, capsys):

@@ -23,6 +23,11 @@ FRONT_END = {
     "Activ": layers.ACTIV,
     "GatPoly": layers.GATPOLY,
     "Cont": layers.CONT,
+    "pSD": layers.PSD,
+    "ThickGateOx": layers.THICKGATEOX,
+    "Metal1.pin": layers.METAL1_PIN,
+    "Metal2.pin": layers.METAL2_PIN,
+    "Metal3.pin": layers.METAL3_PIN,
 }
 LAYERS = {**ROUTING, **FRONT_END}
 TEXTS = {
