@@ -11,6 +11,7 @@ from aitch_bias.compiler import layers
 DEFAULT_PAIRS = "gp:gn,dp:dn,d1p:d1n"
 AREA_TOLERANCE = 0.01  # of the larger area
 MAX_PLACES = 4  # unmatched shapes named per fault
+TEXT_DATATYPE = 25
 
 ROUTING = {
     "Metal1": layers.METAL1,
@@ -149,6 +150,18 @@ def compare_geometry(name, region, flip, axis2, dbu):
     return comparison
 
 
+def other_layers(layout):
+    """Drawn layers that the check does not name, leaving out text layers."""
+    named = set(LAYERS.values()) | set(TEXTS.values())
+    found = []
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        layer = (info.layer, info.datatype)
+        if layer not in named and info.datatype != TEXT_DATATYPE:
+            found.append(layer)
+    return sorted(found)
+
+
 # NETS
 
 class Nets:
@@ -253,6 +266,12 @@ def check(path, cell_name=None, pairs=DEFAULT_PAIRS):
         comparisons.append(compare_geometry(name, nets.regions[name], flip, axis2, dbu))
         if name in ROUTING:
             comparisons += [compare_pair(name, pair, nets, flip, dbu) for pair in pairs]
+
+    # Every other drawn layer, such as upper metals, markers and boundaries, by geometry alone
+    for layer in other_layers(layout):
+        region = shapes(top, layer).merged()
+        if not region.is_empty():
+            comparisons.append(compare_geometry(layer_name(layer), region, flip, axis2, dbu))
 
     faults = []
     for pair in pairs:
