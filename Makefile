@@ -1,7 +1,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-CELLS := cascode_core cascode_core_1um
+CELLS := cascode_core cascode_core_1um stage_core
 SOURCES := $(wildcard aitch_bias/*.py aitch_bias/compiler/*.py)
 SIZE_TRIALS ?= 480
 SMOKE_TRIALS ?= 8
@@ -16,6 +16,9 @@ all: $(GDS) $(NETLISTS) $(LEFS) build/models/transformer.lib
 
 build/gds/%.gds build/cells/%.spice build/lef/%.lef &: designs/%.toml $(SOURCES)
 	$(PYTHON) -m aitch_bias.cli build $< --out build
+
+# stage_core takes its sizes from the sized stage.
+build/gds/stage_core.gds build/cells/stage_core.spice build/lef/stage_core.lef: designs/stage.toml
 
 build/models/transformer.lib: designs/stage.toml $(SOURCES)
 	$(PYTHON) -m aitch_bias.cli transformer $< --out $@
@@ -70,8 +73,13 @@ check-mirror:
 	  echo "$$cell: $$(tail -1 build/mirror_$$cell.txt)"; \
 	done
 
-# The halves of the extracted core must carry the same wiring capacitance, and the
-# common-source sources must sit within 4 mV of the vss pins at the bias of the transient study.
+# The halves of every extracted cell must carry the same wiring capacitance and draw the same
+# current. The common-source sources of the two cores must sit within 4 mV of the vss pin at
+# the bias of the transient study; stage_core's drop is printed but not held (design review M4).
+CORE_LIMITS := --max-imbalance-pct 0.1
+DROP_LIMITS_cascode_core := --max-mv 4
+DROP_LIMITS_cascode_core_1um := --max-mv 4
+
 check-core: all
 	@$(SIGNOFF) extract signoff/driver.toml $(CELLS) > /dev/null
 	@for cell in $(CELLS); do \
@@ -79,11 +87,13 @@ check-core: all
 	    --pairs dp:dn:0.5,d1p:d1n:0.3,gp:gn:0.3 > build/wiring_$$cell.txt \
 	    || { cat build/wiring_$$cell.txt; exit 1; }; \
 	  echo "$$cell: $$(tail -1 build/wiring_$$cell.txt)"; \
-	  $(PYTHON) -m aitch_bias.extracted source-drop build/extracted/$$cell.spice --cell $$cell --max-mv 4 \
-	    --run build/studies/source_drop/$${cell}_extracted > build/source_drop_$$cell.txt \
-	    || { cat build/source_drop_$$cell.txt; exit 1; }; \
-	  echo "$$cell: $$(grep '^source_drop_mv' build/source_drop_$$cell.txt), $$(tail -1 build/source_drop_$$cell.txt)"; \
 	done
+	@$(foreach cell,$(CELLS),\
+	  $(PYTHON) -m aitch_bias.extracted source-drop build/extracted/$(cell).spice --cell $(cell) \
+	    $(CORE_LIMITS) $(DROP_LIMITS_$(cell)) --run build/studies/source_drop/$(cell)_extracted \
+	    > build/source_drop_$(cell).txt || { cat build/source_drop_$(cell).txt; exit 1; }; \
+	  echo "$(cell): $$(grep '^source_drop_mv' build/source_drop_$(cell).txt), \
+	    $$(grep '^side_imbalance_pct' build/source_drop_$(cell).txt), $$(tail -1 build/source_drop_$(cell).txt)";)
 
 # STUDIES
 study-transient: all

@@ -121,4 +121,17 @@ def core_from_table(data, where):
 
 
 def load_cascode_core(path):
-    return core_from_table(read_design(path), str(path))
+    """A core from its design file, or from the sized stage that the file names under `stage`."""
+    data = read_design(path)
+    stage = data.get("stage")
+    if stage is None:
+        return core_from_table(data, str(path))
+    if not isinstance(stage, str):
+        raise DesignError(f"{path}: 'stage' must name a design file, not {stage!r}")
+    if {"common_source", "cascode"} & set(data):
+        raise DesignError(f"{path}: a core drawn from {stage} takes its sizes from there, not from its own tables")
+    source = Path(path).parent / stage
+    sized = read_design(source)
+    table = {"cell": data.get("cell"), "kit": data.get("kit"),
+             "common_source": sized.get("common_source"), "cascode": sized.get("cascode")}
+    return core_from_table(table, f"{path} (sizes from {source})")

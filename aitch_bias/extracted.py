@@ -324,7 +324,7 @@ def winding_resistance():
     return 2 * math.pi * FREQUENCY * L_OUTPUT / Q_OUTPUT / 2
 
 
-def source_drop_deck(cell, netlist, devices):
+def source_drop_deck(cell, netlist, devices, vg1=VG1, vg2=VG2):
     probes = {"v_dp_v": "v(dp)", "v_dn_v": "v(dn)", "idd_ma": "-1e3*i(vdd)",
               "idd_p_ma": "1e3*i(vfeedp)", "idd_n_ma": "1e3*i(vfeedn)"}
     for index, device in enumerate(devices):
@@ -332,16 +332,16 @@ def source_drop_deck(cell, netlist, devices):
             probes[f"source_{index}_v"] = device.probe
     measures = "\n".join(f"let {name} = {expression}\necho \"{name} = $&{name}\""
                          for name, expression in probes.items())
-    deck = f"""source drop of {cell.name} at the bias of the transient cost study
+    deck = f"""source drop of {cell.name} at VG1 = {vg1} V, VG2 = {vg2} V
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
 .temp 27
 .include "{Path(netlist).resolve()}"
 
 * BIAS
-Vgp gp 0 {VG1}
-Vgn gn 0 {VG1}
-Vg2 vg2 0 {VG2}
+Vgp gp 0 {vg1}
+Vgn gn 0 {vg1}
+Vg2 vg2 0 {vg2}
 Vdd vdd 0 {VDD}
 
 * OUTPUT WINDING HALVES AT DC
@@ -407,6 +407,9 @@ def simulate(folder, deck, names):
 def run_source_drop(arguments):
     if arguments.max_mv is not None and not (math.isfinite(arguments.max_mv) and arguments.max_mv >= 0):
         raise ExtractedError(f"--max-mv {arguments.max_mv} must be a finite number of mV, 0 or more")
+    limit = arguments.max_imbalance_pct
+    if limit is not None and not (math.isfinite(limit) and limit >= 0):
+        raise ExtractedError(f"--max-imbalance-pct {limit} must be a finite percentage, 0 or more")
     netlist = Path(arguments.netlist)
     cell = read_cell(netlist, arguments.cell)
     if tuple(cell.ports) != PORTS:
@@ -414,7 +417,11 @@ def run_source_drop(arguments):
     devices = common_source_devices(cell)
 
     folder = Path(arguments.run) if arguments.run else STUDIES / netlist.stem
-    deck, names = source_drop_deck(cell, netlist, devices)
+    for name in ("vg1", "vg2"):
+        value = getattr(arguments, name)
+        if not (math.isfinite(value) and 0 < value <= VDD):
+            raise ExtractedError(f"--{name} {value} must lie above 0 V and at most VDD = {VDD} V")
+    deck, names = source_drop_deck(cell, netlist, devices, arguments.vg1, arguments.vg2)
     figures = simulate(folder, deck, names)
 
     drops = []
@@ -424,8 +431,15 @@ def run_source_drop(arguments):
 
     print(f"{cell.name} in {netlist}, run in {folder}")
     print(f"winding_half_ohm = {winding_resistance():.4f}")
+    print(f"vg1_v = {arguments.vg1:g}")
+    print(f"vg2_v = {arguments.vg2:g}")
     for name in ("v_dp_v", "v_dn_v", "idd_ma", "idd_p_ma", "idd_n_ma"):
         print(f"{name} = {figures[name]:.6g}")
+    sides = figures["idd_p_ma"] + figures["idd_n_ma"]
+    if not sides > 0:
+        raise ExtractedError(f"the sides draw {sides} mA in all, so their balance cannot be read")
+    imbalance = 200 * abs(figures["idd_p_ma"] - figures["idd_n_ma"]) / sides
+    print(f"side_imbalance_pct = {imbalance:.4f}")
     for drop, device in drops:
         node = "vss port" if device.probe is None else device.source
         print(f"{device.name}: gate {device.gate_net}, source {node}, drop_mv = {drop:.4f}")
@@ -433,10 +447,15 @@ def run_source_drop(arguments):
     print(f"source_drop_mv = {largest:.4f}")
     print(f"source_drop_instance = {device.name}")
 
-    if arguments.max_mv is None:
+    if arguments.max_mv is None and arguments.max_imbalance_pct is None:
         return 0
-    passed = largest <= arguments.max_mv
-    print(f"limit {arguments.max_mv:g} mV")
+    passed = True
+    if arguments.max_mv is not None:
+        passed &= largest <= arguments.max_mv
+        print(f"limit {arguments.max_mv:g} mV")
+    if arguments.max_imbalance_pct is not None:
+        passed &= imbalance <= arguments.max_imbalance_pct
+        print(f"limit {arguments.max_imbalance_pct:g}% between the sides")
     print("SOURCE DROP PASS" if passed else "SOURCE DROP FAIL")
     return 0 if passed else 1
 
@@ -459,6 +478,10 @@ def main(argv=None):
     drop_parser.add_argument("--cell", default="cascode_core")
     drop_parser.add_argument("--max-mv", type=float)
     drop_parser.add_argument("--run", help="run folder, default build/studies/source_drop/<netlist stem>")
+    drop_parser.add_argument("--max-imbalance-pct", type=float,
+                             help="largest difference of the side currents, in % of their mean")
+    drop_parser.add_argument("--vg1", type=float, default=VG1, help="common-source gate bias, V")
+    drop_parser.add_argument("--vg2", type=float, default=VG2, help="cascode gate bias, V")
 
     arguments = parser.parse_args(argv)
     command, label = {"wiring": (run_wiring, "WIRING"),

@@ -14,7 +14,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 DESIGN = ROOT / "designs" / "cascode_core.toml"
 
 
-DESIGNS = sorted((ROOT / "designs").glob("cascode_core*.toml"))
+DESIGNS = sorted((ROOT / "designs").glob("cascode_core*.toml")) + [ROOT / "designs" / "stage_core.toml"]
 
 
 @pytest.fixture(scope="module")
@@ -143,6 +143,9 @@ def test_lef_pins_match_gds_labels(built, path):
     ("odd_fingers.toml", "needs an even count"),
     ("missing_cascode.toml", "[cascode] is missing"),
     ("absent.toml", "cannot read the design file"),
+    ("stage_absent.toml", "nostage.toml: cannot read the design file"),
+    ("stage_with_tables.toml", "takes its sizes from there, not from its own tables"),
+    ("stage_not_a_name.toml", "'stage' must name a design file"),
 ])
 def test_bad_design_writes_nothing(tmp_path, capsys, case, message):
     out = tmp_path / "out"
@@ -158,3 +161,10 @@ def test_design_limits():
         from aitch_bias.design import _pair
         _pair({"device": "sg13_hv_nmos", "finger_um": 4.0, "length_um": 0.445}, "test", 8.0)
     _pair({"device": "sg13_hv_nmos", "finger_um": 4.0, "length_um": 0.45}, "test", 8.0)
+
+
+def test_stage_core_takes_the_sized_stage():
+    core = load_cascode_core(ROOT / "designs" / "stage_core.toml")
+    stage = load_cascode_core(ROOT / "designs" / "stage.toml")
+    assert core.cell == "stage_core"
+    assert (core.common_source, core.cascode, core.ratio) == (stage.common_source, stage.cascode, stage.ratio)

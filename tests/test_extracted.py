@@ -115,6 +115,33 @@ def test_largest_drop_is_picked(capsys, tmp_path, case, larger, smaller, side_la
     assert figure(output, "idd_ma") == pytest.approx(current_larger + current_smaller, rel=1e-3)
     assert figure(output, "winding_half_ohm") == pytest.approx(15.0796, abs=1e-4)
 
+    # the side with more source resistance draws less, whichever side it is
+    imbalance = 200 * (current_smaller - current_larger) / (current_larger + current_smaller)
+    assert figure(output, "side_imbalance_pct") == pytest.approx(imbalance, abs=1e-3)
+    assert imbalance > 1
+
+
+def test_side_imbalance_limit_just_inside_and_just_past(capsys, tmp_path):
+    netlist = CASES / "drop_first.spice"
+    _, output = run(capsys, "source-drop", netlist, "--run", tmp_path)
+    imbalance = figure(output, "side_imbalance_pct")
+
+    code, output = run(capsys, "source-drop", netlist, "--run", tmp_path,
+                       "--max-imbalance-pct", f"{imbalance * 1.01:.4f}")
+    assert code == 0 and output.rstrip().endswith("SOURCE DROP PASS")
+    code, output = run(capsys, "source-drop", netlist, "--run", tmp_path,
+                       "--max-imbalance-pct", f"{imbalance * 0.99:.4f}", "--max-mv", "100")
+    assert code == 1 and output.rstrip().endswith("SOURCE DROP FAIL")
+
+
+def test_gate_bias_option(capsys, tmp_path):
+    _, low = run(capsys, "source-drop", CASES / "drop_first.spice", "--run", tmp_path)
+    code, high = run(capsys, "source-drop", CASES / "drop_first.spice", "--run", tmp_path, "--vg1", "1.0")
+    assert code == 0
+    assert figure(high, "vg1_v") == 1.0 and figure(low, "vg1_v") == 0.9
+    assert figure(high, "idd_ma") > figure(low, "idd_ma")
+    assert "at VG1 = 1.0 V, VG2 = 2.3 V" in (tmp_path / "deck.sp").read_text()
+
 
 def test_limit_just_inside_and_just_past(capsys, tmp_path):
     netlist = CASES / "drop_first.spice"
@@ -142,6 +169,9 @@ def test_ngspice_failing(capsys, tmp_path):
     ([CASES / "missing.spice"], "no netlist"),
     ([CASES / "drop_first.spice", "--cell", "nosuch_cell"], "no subckt nosuch_cell"),
     ([CASES / "drop_first.spice", "--max-mv", "nan"], "--max-mv nan must be a finite number"),
+    ([CASES / "drop_first.spice", "--vg1", "0"], "--vg1 0.0 must lie above 0 V"),
+    ([CASES / "drop_first.spice", "--max-imbalance-pct", "-1"], "--max-imbalance-pct -1.0 must be a finite"),
+    ([CASES / "drop_first.spice", "--vg2", "2.6"], "--vg2 2.6 must lie above 0 V and at most VDD"),
 ])
 def test_source_drop_errors_before_ngspice(capsys, tmp_path, argv, reason):
     code, output = run(capsys, "source-drop", *argv, "--run", tmp_path)

@@ -13,9 +13,8 @@ from .tiler import (METAL_OVER_VIA, RING_WIDTH, VIA, VIA_ARRAY_PITCH, VIA_SPACE,
 PORTS = ["gp", "gn", "vg2", "dp", "dn", "vss"]
 PROBES = ["d1p", "d1n"]
 
-NODE_LINE = 600          # Metal3 width of the cascode node lines
-NODE_PITCH = 1000        # between cascode node lines of one side
-OUTPUT_LINE = 1200
+NODE_LINE = 1000         # Metal3 width of the cascode node lines, two Via2 across
+NODE_PITCH = 1500        # between cascode node lines of one side
 INPUT_LINE = 600
 PIN = 500
 
@@ -103,8 +102,8 @@ def build(design):
                 shapes.add(layers.METAL1, db.Box(bar.left, bar.bottom, inner.right, bar.top))
 
     # COMMON SOURCE
-    # The source strap runs out to both cell edges and carries the vss pins, so that the
-    # source current reaches ground without passing along the thin ring.
+    # The source strap runs out to both cell edges, where it ties the rings, so that no
+    # current needs to pass along a thin ring side.
     source_strap = lower.straps["vss"]
     left_edge = min(lower_outer.left, upper_outer.left)
     right_edge = max(lower_outer.right, upper_outer.right)
@@ -125,6 +124,13 @@ def build(design):
     via_array(half, layers.VIA2, db.Box(left_edge, stack.bottom, METAL_OVER_VIA - (VIA_ARRAY_PITCH - VIA) // 2,
                                         stack.top))
 
+    # vss tab
+    # The only vss pin sits on the centre line, under the common-source row, so that the
+    # extracted port is as far from one side's sources as from the other's.
+    bottom = lower_outer.bottom
+    tab = db.Box(lower_inner.left, bottom, 0, stack.top)
+    half.add(layers.METAL3, tab)
+
     # cascode node
     low, high = lower_straps["d1p"], upper_straps["d1p"]
     left, right = max(low.left, high.left), min(low.right, high.right)
@@ -138,20 +144,23 @@ def build(design):
         raise ValueError("no room for a cascode node line between the rows")
 
     # output
+    # A Metal3 plate over the whole drain strap, with Via2 along its length, carries the
+    # drain current to the top edge.
     top = upper_outer.top
     strap = upper_straps["dp"]
-    x = grid(strap.center().x)
-    output = db.Box(x - OUTPUT_LINE // 2, strap.bottom, x + OUTPUT_LINE // 2, top)
+    output = db.Box(strap.left, strap.bottom, strap.right, top)
     half.add(layers.METAL3, output)
-    via_array(half, layers.VIA2, output & strap)
+    via_array(half, layers.VIA2, strap)
 
     # input
-    bottom = lower_outer.bottom
+    # A Metal2 strap over the whole gate rail, with Via1 along its length, so that no gate
+    # is fed through a single via.
     rail = lower.rails["gp"]
+    half.add(layers.METAL2, rail)
+    via_row(half, layers.VIA1, rail)
     x = grid(rail.center().x)
     input_line = db.Box(x - INPUT_LINE // 2, bottom, x + INPUT_LINE // 2, rail.top)
     half.add(layers.METAL2, input_line)
-    via_row(half, layers.VIA1, input_line & rail)
 
     # cascode gate, out to both cell edges
     rail = shifted(upper.rails["vg2"], 0, upper_dy)
@@ -165,11 +174,12 @@ def build(design):
         "dp": [("Metal3", db.Box(output.left, top - PIN, output.right, top))],
         "gp": [("Metal2", db.Box(input_line.left, bottom, input_line.right, bottom + PIN))],
         "vg2": [("Metal2", db.Box(left_edge, gate_line.bottom, left_edge + PIN, gate_line.top))],
-        "vss": [("Metal2", db.Box(left_edge, source_strap.bottom, left_edge + 2 * PIN, source_strap.top))],
+        "vss": [("Metal3", db.Box(tab.left, bottom, 0, bottom + PIN))],
     }
-    for net, partner in (("dp", "dn"), ("gp", "gn"), ("vg2", "vg2"), ("vss", "vss")):
+    for net, partner in (("dp", "dn"), ("gp", "gn"), ("vg2", "vg2")):
         mirror = [(metal, mirrored(box)) for metal, box in pins[net]]
         pins[partner] = pins[net] + mirror if partner == net else mirror
+    pins["vss"] = [(metal, box + mirrored(box)) for metal, box in pins["vss"]]
 
     # CELL
     layout = db.Layout()

@@ -4,7 +4,8 @@ aitch-bias sizes and lays out a 24 GHz differential cascode PA driver with adapt
 fixed-bias class-A twin of the same stage, on IHP SG13G2. It is a Python package (`aitch_bias`, with the
 command `aitch-bias`) that compiles the schematic, GDS and LEF of each block from its design file. The
 first cell, `cascode_core` (and the same circuit at 1 µm fingers, `cascode_core_1um`), holds the common-source pair (sg13_lv_nmos) and the cascode pair
-(sg13_hv_nmos) of both sides, each pair common-centroid in its own ring of substrate ties.
+(sg13_hv_nmos) of both sides, each pair in its own ring of substrate ties, with side n drawn as the mirror image of
+side p. `stage_core` draws the same core with the devices of the sized stage (designs/stage.toml).
 
 `aitch-bias size` chooses the stage (devices, feedback, bias and both transformer geometries) by a seeded
 TPE search over `sp` runs of the sparam bench at tt, ss and ff, and writes designs/stage.toml. The
