@@ -97,7 +97,7 @@ def evaluate(arguments):
     views = arguments.views.split(",")
     if unknown := [view for view in views if view not in sizing.VIEWS]:
         raise DesignError(f"unknown view {', '.join(unknown)}; the views are {', '.join(sizing.VIEWS)}")
-    table = sizing.evaluate(stage, views, arguments.jobs, arguments.out)
+    table = sizing.evaluate(stage, views, arguments.jobs, arguments.out, arguments.extracted)
     print("view, corner, bias, s21_db, s21_peak_db, s21_peak_ghz, k_min, k_min_ghz, mu_min, mu_min_ghz, "
           "idd_ma_a_side, vd1p_v, vd1n_v")
     for view, figures in table.items():
@@ -130,7 +130,10 @@ def main(argv=None):
 
     evaluate_parser = commands.add_parser("evaluate", help="sp figures of a stage at every corner and bias")
     evaluate_parser.add_argument("design")
-    evaluate_parser.add_argument("--views", default="fingers", help="fingers, plain (rfmode=0), merged")
+    evaluate_parser.add_argument("--views", default="fingers",
+                                 help="fingers, plain (rfmode=0), merged, prelayout0, extracted")
+    evaluate_parser.add_argument("--extracted", default="build/extracted/stage_core.spice",
+                                 help="extracted core netlist for the extracted view")
     evaluate_parser.add_argument("--jobs", type=int, default=cores)
     evaluate_parser.add_argument("--out", default="build/evaluate")
 

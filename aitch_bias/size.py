@@ -21,7 +21,8 @@ LIMITS = Path("signoff/driver.limits.toml")
 DUT_LINE = "Xdut gp gn vg1 dp dn vg2 vdd 0 pa_driver\n"
 BIASES = ("quiescent", "top")
 DC_FIGURES = ("vd1p_v", "vd1n_v", "idd_ma")
-VIEWS = {"fingers": ("fingers", 1), "plain": ("fingers", 0), "merged": ("merged", 1)}
+VIEWS = {"fingers": ("fingers", 1), "plain": ("fingers", 0), "merged": ("merged", 1),
+         "prelayout0": ("fingers_pre0", 1), "extracted": ("extracted", 1)}
 
 LV_VDS_MAX_V = 1.5
 OBJECTIVE_CORNER = "ss"
@@ -112,7 +113,7 @@ def read_sparam(folder, figures):
     return found
 
 
-def stage_jobs(stage, label, bench, corner_table, view="fingers"):
+def stage_jobs(stage, label, bench, corner_table, view="fingers", extracted=None):
     devices, rfmode = VIEWS[view]
     library = transformer.library({"xfmr_in": stage.transformers["input"],
                                    "xfmr_out": stage.transformers["output"]}, "a sizing candidate")
@@ -123,7 +124,8 @@ def stage_jobs(stage, label, bench, corner_table, view="fingers"):
         for bias_name in BIASES:
             vg1, vg2 = bias[bias_name]
             files = {"transformer.lib": library,
-                     "stage.spice": subcircuit(stage, vg1, vg2, devices=devices, rfmode=rfmode)}
+                     "stage.spice": subcircuit(stage, vg1, vg2, devices=devices, rfmode=rfmode,
+                                               extracted=extracted)}
             jobs.append(Job(f"{label}_{view}_{corner_name}_{bias_name}", deck, files, DC_FIGURES,
                             read_sparam))
     return jobs
@@ -360,11 +362,11 @@ def _write_text(path, text):
 
 
 # EVALUATION OF ONE STAGE
-def evaluate(stage, views, workers, out):
+def evaluate(stage, views, workers, out, extracted=None):
     corner_table = corners()
     bench = BENCH.read_text()
     runner = Runner(Path(out) / "runs", workers)
-    jobs = [job for view in views for job in stage_jobs(stage, "stage", bench, corner_table, view)]
+    jobs = [job for view in views for job in stage_jobs(stage, "stage", bench, corner_table, view, extracted)]
     results = iter(runner.map(jobs))
     table = {}
     for view in views:

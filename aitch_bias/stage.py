@@ -1,6 +1,7 @@
 """The sized stage: its design file and the netlist that the sizing simulates."""
 
 from dataclasses import dataclass
+from pathlib import Path
 
 from . import transformer
 from .design import KIT, CascodeCore, DesignError, _number, core_from_table, on_grid, read_design
@@ -89,11 +90,34 @@ def load_stage(path):
 
 
 # NETLIST
-def subcircuit(stage, vg1, vg2, devices="fingers", rfmode=1, name="stage"):
+def extracted_body(path):
+    """Element lines of the one core subcircuit in an extracted netlist, ports as the compiler names them."""
+    from .compiler.cascode_core import PORTS as CORE_PORTS
+
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise DesignError(f"cannot read the extracted netlist {path} ({error.strerror}); "
+                          f"build and extract the core first") from None
+    lines = text.splitlines()
+    heads = [index for index, line in enumerate(lines) if line.lower().startswith(".subckt")]
+    ends = [index for index, line in enumerate(lines) if line.lower().startswith(".ends")]
+    if len(heads) != 1 or len(ends) != 1 or ends[0] < heads[0]:
+        raise DesignError(f"{path}: expected exactly one .subckt ... .ends")
+    ports = lines[heads[0]].split()[2:]
+    if ports != CORE_PORTS:
+        raise DesignError(f"{path}: ports {' '.join(ports)}, expected {' '.join(CORE_PORTS)}")
+    return lines[heads[0] + 1:ends[0]]
+
+
+def subcircuit(stage, vg1, vg2, devices="fingers", rfmode=1, name="stage", extracted=None):
     """The stage with ideal bias sources, for the sizing's own runs only.
 
     devices="fingers" writes one ng=1 instance a finger, as the compiler draws the core;
-    "merged" writes one instance a device with ng equal to its finger count."""
+    "fingers_pre0" the same with the model's layout allowance removed (pre_layout=0);
+    "merged" one instance a device with ng equal to its finger count; "extracted" the
+    element lines of the extracted core netlist `extracted` in place of the devices."""
     from .compiler.cascode_core import device_list
     from .compiler.netlist import finger_line, format_um
 
@@ -101,6 +125,20 @@ def subcircuit(stage, vg1, vg2, devices="fingers", rfmode=1, name="stage"):
     fingers = [finger for finger in device_list(stage.core) if not finger.dummy]
     if devices == "fingers":
         lines += [finger_line(finger, rfmode) for finger in fingers]
+    elif devices == "fingers_pre0":
+        lines += [finger_line(finger, rfmode) + " pre_layout=0" for finger in fingers]
+    elif devices == "extracted":
+        if extracted is None:
+            raise ValueError("the extracted view needs the extracted netlist")
+        body = extracted_body(extracted)
+        for pair in (stage.core.common_source, stage.core.cascode):
+            drawn = sum(1 for line in body if line.lower().startswith("x") and f" {pair.device} " in line
+                        and f" w={format_um(pair.finger_um)} " in line)
+            wanted = 2 * pair.fingers + 2      # both sides and a dummy at each end
+            if drawn != wanted:
+                raise DesignError(f"{extracted} holds {drawn} {pair.device} fingers of {pair.finger_um:g} um, "
+                                  f"the stage draws {wanted}; extract the core of this stage first")
+        lines += body
     elif devices == "merged":
         groups = {}
         for finger in fingers:

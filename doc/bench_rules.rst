@@ -6,7 +6,7 @@ The power, psrr, psrr_twin and kick benches and the sweep and fit steps of the t
 Power bench
 -----------
 
-The power bench drives pa_driver and pa_classa, each with the lumped transformers at its ports, with a rising staircase of input power at 24 GHz. It prints p1db_dbm, backoff_saving_pct, pae_peak_pct, lv_vds_peak_v, the twin's figures, bias_error_mv and bias_match_mv. A run must fit in 6 minutes on one core, which leaves each block about a hundred nanoseconds of transient at most (the study Transient cost of the extracted cascode core, section Power bench budget, gives 52 to 114 ns for the core alone).
+The power bench drives pa_driver and pa_classa, each with the lumped transformers at its ports, with a rising staircase of input power at 24 GHz. It prints p1db_dbm, backoff_saving_pct, pae_peak_pct, lv_vds_peak_v, the twin's figures, bias_error_mv and bias_match_mv. A run must fit in 6 minutes on one core, which leaves each block about a hundred nanoseconds of transient at most (the study Transient cost of the extracted cascode core, section Power bench budget, gives 55 to 131 ns for the core alone).
 
 The bypass capacitors on VG2, Vbias and Vcont hold their nodes with time constants of microseconds, so within the run they barely move. In vg2_settling.sp a VG2 node with its pole at 50 kHz (τ = 3.18 µs) makes 2.7% of its move in 88 ns, is still 58 mV low at 90 ns and 56 mV low at 240 ns. The lv drain voltage follows VG2 almost one for one, so a bench that lets the bias settle by itself understates lv_vds_peak_v at the top steps. We start every step at its settled bias instead.
 
@@ -65,7 +65,7 @@ The first-nanosecond peak includes the direct response to the kick, which can be
 2. The late ratio is taken as met when the 15 to 20 ns peak is below 0.1% of the first-nanosecond peak, so that numerical noise on a response that has died away cannot fail the row. The deck sets vntol at least ten times below that floor.
 3. For pa_driver the bench runs a second time with VG1 and VG2 at the top of the fitted curve, and prints cm_decay_ratio_high and cm_late_ratio_high, held to the same limits. The raised point is reached through the network's own inputs, by raising Vcont in the bench until VG1 is at the top of the curve, with VG2 following through R3 as it does under drive. Ideal sources on VG1 or VG2 must not be used, because they would short the common-mode loop through the bias network, which is the loop under test.
 4. Besides the copy with a negative resistance on the common-mode node, a second copy carries a weaker negative resistance, set so that its mode grows slowly enough to pass the 0.1 ratio. It must fail the late ratio. Both copies run at the quiescent and at the raised bias, and the clean bench must pass at both.
-5. A 20 ns run is four times the span of the first timing of the extracted core. The study Transient cost of the extracted cascode core measured 3.15 to 3.6 ms per point on the extracted core at a 2 ps maximum step, so 20 ns (10,000 points) costs 32 to 36 s for the core alone (by calculation), already over the 30 s budget of a kick run before the rest of the block is counted. The bench is timed on the first extracted block. If it is over budget the maximum step is raised, since the pulse edges still force fine steps at the kick, and the windows are not shortened.
+5. A 20 ns run is four times the span of the first timing of the extracted core. The study Transient cost of the extracted cascode core measured 2.74 to 3.4 ms per point on the extracted core at tt at a 2 ps maximum step, so 20 ns (10,000 points) costs 27 to 34 s for the core alone (by calculation), at or over the 30 s budget of a kick run before the rest of the block is counted. The bench is timed on the first extracted block. If it is over budget the maximum step is raised, since the pulse edges still force fine steps at the kick, and the windows are not shortened.
 
 Own rows added
 --------------

@@ -75,7 +75,7 @@ These five cases were found by reading the plan a second time, before any of the
      - Rule adopted
      - State
    * - R1
-     - A power run leaves each block 52 to 114 ns of transient even for the core alone (the transient cost study, section Power bench budget), but VG2 settles behind its bypass with τ ≈ 3.2 µs. The bench sees VG2 near its quiescent value and understates the lv drain voltage at the top steps, so it can pass a block that overstresses the lv devices.
+     - A power run leaves each block 55 to 131 ns of transient even for the core alone (the transient cost study, section Power bench budget), but VG2 settles behind its bypass with τ ≈ 3.2 µs. The bench sees VG2 near its quiescent value and understates the lv drain voltage at the top steps, so it can pass a block that overstresses the lv devices.
      - Held. In ``ngspice -b vg2_settling.sp`` VG2 makes 2.7% of a 60 mV rise in 88 ns and is 58 mV low at 90 ns, and still 56 mV low at 240 ns. The implied offset reads 58 mV on the node started at rest and 0.03 mV on the preset node.
      - Each step starts with VG2 and Vbias at their settled values. The bench fails when the mean current into a bypass capacitor implies an offset above 5 mV.
      - Not built yet. Carried by the power bench.
@@ -115,16 +115,16 @@ Faults found while building, kept here with the run that showed them.
      - State
    * - W1
      - The extracted netlist that ``signoff`` simulates gives the common-source gates about a quarter less capacitance than the schematic. Magic writes every device with pre_layout=0, which drops the model's allowance for layout capacitance, and the RC extraction puts back only the gate wiring. The extracted stage may then show more S21 and a higher f_T than the silicon, the opposite of what F7 guards against.
-     - doc/studies/transient_cost/gate_capacitance.sh (the transient cost study) gives 32.5 fF at gp on the schematic, 24.5 fF on the extracted netlist and 23.7 fF on the schematic with pre_layout=0. On the first drawing (commit 6afebb7) the same deck found the allowance replaced at the drains (29.8 fF schematic, 29.1 fF extracted). On the mirrored drawing (W2) it does not: 18.1 fF extracted against 29.8 fF, and the small-signal gain of the transient cost bench peaks at 29.75 GHz extracted against 23.5 GHz on the schematic (``make study-transient``).
+     - doc/studies/transient_cost/gate_capacitance.sh (the transient cost study) gives 32.5 fF at gp on the schematic, 25.3 fF on the extracted netlist and 23.7 fF on the schematic with pre_layout=0. On the first drawing (commit 6afebb7) the same deck found the allowance replaced at the drains (29.8 fF schematic, 29.1 fF extracted). On the mirrored drawing (W2) it does not: 19.1 fF extracted against 29.8 fF, and the small-signal gain of the transient cost bench peaks at 29.25 GHz extracted against 23.5 GHz on the schematic (``make study-transient``). The review of the mirrored drawing found the same on the sized stage (M1).
      - Open. The sparam comparison of F7 must run both ways, and sizing must judge S21 on the schematic with pre_layout=1 as well as on the extracted netlist, taking the lower. The output match must also hold with the lower drain capacitance of the drawn core.
    * - W2
      - The halves of the first drawing of cascode_core were not mirror images. Only dp ran beside the grounded shield strap, the d1p lines were 1.8 µm longer than the d1n lines, and the extraction gave dp 14.52 fF of wiring against 11.61 fF for dn. At 24 GHz unequal halves turn differential drive into common mode and unbalance the transformers.
      - The compiler draws side p and mirrors it about the centre line for every pair and every route, with side p left of the line and side n right of it (doc/cascode_core.md, Layout). This gives up the common centroid of the two sides of each RF pair, which the architecture's Array compiler section asks for, because one row cannot be both mirrored net by net and common-centroid without a crossover. ``make check-mirror`` (aitch_bias/checks/mirror.py) compares every layer and every pair of nets, and ``make check-core`` holds the extracted wiring of dp and dn within 0.5 fF and of d1p and d1n, gp and gn within 0.3 fF.
-     - Mended. Both cells pass ``make check-mirror``, and ``python3 -m aitch_bias.extracted wiring`` gives dp = dn = 6.05 fF, d1p = d1n = 10.17 fF, gp = gn = 1.36 fF on cascode_core (doc/cascode_core.md). The planted fault strap_beside_dp (a floating Metal2 strap beside the dp strap only) fails the check in ``signoff run``. The cost of giving up the common centroid is weighed in the review of the change (M rows below).
+     - Mended. Every cell passes ``make check-mirror``, and ``python3 -m aitch_bias.extracted wiring`` gives dp = dn = 7.14 fF, d1p = d1n = 10.22 fF, gp = gn = 1.76 fF on cascode_core (doc/cascode_core.md). The planted fault strap_beside_dp (a floating Metal2 strap beside the dp strap only) fails the check in ``signoff run``. The cost of giving up the common centroid is weighed in the review of the mirrored drawing below.
    * - W3
      - The common-source sources of the first drawing sat 12.2 to 12.9 mV above the vss pins at the bias of the transient cost study, about 2 Ω through the contacts, Via1 and the Metal2 source strap, so the extracted core drew 6.0% less current than the schematic and its common-source pair was degenerated.
-     - Wide source columns (two contact columns under two Via1 columns), a source strap of three quarters of the strap height, and a Metal3 strap stacked over it out to both cell edges. ``make check-core`` holds the largest drop at 4 mV.
-     - Mended. ``python3 -m aitch_bias.extracted source-drop`` gives 2.06 to 3.45 mV on cascode_core and 1.87 to 3.00 mV on cascode_core_1um, and the extracted current is 1.8% and 1.5% below the schematic's (doc/cascode_core.md). The planted fault source_strap_narrow (the strap shares swapped) reads 7.74 mV and fails the check.
+     - Wide source columns (two contact columns under two Via1 columns), a source strap of three quarters of the strap height, a Metal3 strap stacked over it, and a single vss pin on a Metal3 tab across the centre line. ``make check-core`` holds the largest drop at 4 mV on cascode_core and cascode_core_1um, and the side currents within 0.1% on every cell.
+     - Mended on the two cores. ``python3 -m aitch_bias.extracted source-drop`` gives 1.60 to 2.77 mV on cascode_core and 1.02 to 1.74 mV on cascode_core_1um, and the extracted current is 1.5% and 1.0% below the schematic's (doc/cascode_core.md). The planted fault source_strap_narrow (the strap shares swapped) reads 5.67 mV and fails the check. Open on stage_core (M4).
    * - W4
      - The plain stage that ``aitch-bias size`` chose steps the 100 Ω source down to a common-source gate of a few ohms through a narrow input match. Its S21 moves by several dB with the gate capacitance and resistance: the same sizes read with merged instances (27% less gate capacitance at 1 GHz, 42 Ω against 3.84 Ω of gate resistance) lose 15 dB at 24 GHz, and with rfmode=0 (10% less capacitance) the peak moves from 23.25 to 26.5 GHz. The extracted gate shows 24% less capacitance than the schematic (W1), so S21 after extraction may be far from the schematic's.
      - ``aitch-bias evaluate designs/stage.toml --views fingers,plain,merged`` and merged_gate.sp (the study Stage sizing).

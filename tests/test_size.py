@@ -6,6 +6,7 @@ import pytest
 
 from aitch_bias import size
 from aitch_bias.runner import Job, Result, Runner
+from aitch_bias.design import DesignError
 from aitch_bias.stage import load_stage, subcircuit
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -170,6 +171,53 @@ def test_stage_netlist_views():
     merged = subcircuit(stage, 0.8, 2.3, devices="merged")
     assert merged.count("sg13_lv_nmos") == 2 and merged.count("sg13_hv_nmos") == 2
     assert f"ng={stage.core.common_source.fingers} " in merged
+
+
+def test_stage_without_layout_allowance():
+    stage = load_stage(CASES / "stage.toml")
+    fingers = subcircuit(stage, 0.8, 2.3)
+    bare = subcircuit(stage, 0.8, 2.3, devices="fingers_pre0")
+    assert bare.count(" rfmode=1 pre_layout=0") == fingers.count(" rfmode=1")
+
+
+def extracted_like(stage, path, drop=0, ports="gp gn vg2 dp dn vss"):
+    """A netlist shaped as Magic writes the core of `stage`: every finger and both dummies of each pair."""
+    from aitch_bias.compiler.cascode_core import device_list
+    from aitch_bias.compiler.netlist import format_um
+
+    fingers = device_list(stage.core)[drop:]
+    lines = [f".subckt stage_core {ports}"]
+    for index, finger in enumerate(fingers):
+        lines.append(f"X{index} {finger.drain} {finger.gate} {finger.source} vss {finger.model} "
+                     f"ad=1p pd=4u as=1p ps=4u w={format_um(finger.width_um)} l={format_um(finger.length_um)}")
+    lines += ["C0 dp vss 1f", ".ends"]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_extracted_view(tmp_path):
+    stage = load_stage(CASES / "stage.toml")
+    netlist = extracted_like(stage, tmp_path / "stage_core.spice")
+    text = subcircuit(stage, 0.8, 2.3, devices="extracted", extracted=netlist)
+    assert text.startswith(".subckt stage gp gn vg1 dp dn vg2 vdd vss\n")
+    assert "C0 dp vss 1f" in text and "Vbias2 vg2 vss 2.3" in text
+    assert text.count(" sg13_lv_nmos ") == 2 * stage.core.common_source.fingers + 2
+
+
+@pytest.mark.parametrize("case, message", [
+    ("short", "holds 17 sg13_lv_nmos fingers of 2 um, the stage draws 18"),
+    ("ports", "ports gp gn vg2 dn dp vss, expected"),
+    ("missing", "cannot read the extracted netlist"),
+])
+def test_extracted_view_refuses_a_netlist_of_another_core(tmp_path, case, message):
+    stage = load_stage(CASES / "stage.toml")
+    path = tmp_path / "stage_core.spice"
+    if case == "short":
+        extracted_like(stage, path, drop=1)
+    elif case == "ports":
+        extracted_like(stage, path, ports="gp gn vg2 dn dp vss")
+    with pytest.raises(DesignError, match=message):
+        subcircuit(stage, 0.8, 2.3, devices="extracted", extracted=path)
 
 
 @pytest.mark.parametrize("name, message", [

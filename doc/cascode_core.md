@@ -11,16 +11,18 @@ Every finger is its own `ng=1`, `rfmode=1` instance in the schematic (cells/casc
 
 A second cell, cascode_core_1um (designs/cascode_core_1um.toml), draws the same circuit at 8 µm a side in 1 µm fingers. It keeps the narrow-finger path of the compiler under sign-off, since fingers that narrow cannot hold the straps over the active and the straps run on above it.
 
+A third cell, stage_core (designs/stage_core.toml), draws the core with the devices of the sized stage, which it reads from designs/stage.toml: 72 µm a side in 24 fingers of 3 µm for the common-source pair and 132 µm a side in 44 fingers for the cascode. It puts the compiler's straps, vias and pins under the current of the stage that the blocks will carry, and it goes through the same sign-off and checks as the other two.
+
 ## Ports
 
 | port | layer | place | description |
 |---|---|---|---|
 | gp, gn | Metal2 | bottom edge | common-source gates |
 | vg2 | Metal2 | left and right edges | cascode gates |
-| dp, dn | Metal3 | top edge | cascode drains |
-| vss | Metal2 | left and right edges | common-source sources, rings, shield and dummies |
+| dp, dn | Metal3 | top edge, the width of each drain strap | cascode drains |
+| vss | Metal3 | bottom edge, across the centre line | common-source sources, rings, shield and dummies |
 
-The cascode nodes d1p and d1n carry text labels on their Metal3 lines, so that benches can probe them after extraction.
+The cascode nodes d1p and d1n carry text labels on their Metal3 lines, so that benches can probe them after extraction. vss has a single pin on the centre line, so that the extracted port lies as far from the sources of one side as from those of the other.
 
 ## Layout
 
@@ -29,11 +31,11 @@ The two halves are mirror images about the vertical centre line of the cell. Eve
 The two sides do not share a centroid. The centroids of side p and side n lie half a row apart (2.72 µm in the common-source row of cascode_core and 7.18 µm in its cascode row, measured on the gates of the GDS), so a linear gradient across the cell appears as a mismatch between the halves. We take this in exchange for identical wiring: at 24 GHz an unequal load on the halves turns differential drive into common mode, and a pair cannot be both mirrored net by net and common-centroid in one row without a crossover that breaks the mirror itself. How the Mb1 pair of the bias network is drawn is left to the bias network: its gates carry RF from gp and gn through Cc, so the same argument may apply to it (design review, M7).
 
 - Each pair is one row with a dummy finger at each end on its own island of Activ, every terminal on vss. LVS drops the dummies, and the schematic leaves them out.
-- In the common-source row the two halves share the source column on the centre line, and the diffusion runs without a break. The sources (vss) take the outer and every second column, and the cascode nodes the columns between, each shared by two fingers. The source columns are wide, with two columns of contacts under two columns of Via1, to lower the resistance of the node that carries the current of two fingers. The gates of each side are contacted in a poly bar below the row, under a Metal1 rail, and the two rails end short of the centre line.
+- In the common-source row the two halves share the source column on the centre line, and the diffusion runs without a break. The sources (vss) take the outer and every second column, and the cascode nodes the columns between, each shared by two fingers. The source columns are wide, with two columns of contacts under two columns of Via1, to lower the resistance of the node that carries the current of two fingers. The gates of each side are contacted in a poly bar below the row, under a Metal1 rail and a Metal2 strap joined to it by Via1 along its whole length, and the rails end short of the centre line. The input line meets the middle of the strap.
 - In the cascode row the diffusion breaks on the centre line, because the two sides have no node in common. The drains take the end columns of each half and every second column, and the cascode node the columns between, so each cascode node column serves two fingers. One poly bar below the row joins all cascode gates, and vg2 leaves it on Metal2 at both cell edges.
 - Metal2 straps over each row collect the diffusion columns. A strap of a net of side p runs from the left end of the row to just short of the centre line, and its partner is its mirror. The common-source row has the source strap (three quarters of the height, out to both cell edges, where it carries the vss pins) and above it the cascode node straps. The cascode row has, from the bottom, the cascode node straps, a grounded shield strap and the drain straps, so the cascode node straps lie away from the drain straps and the shield lies between dp and d1p exactly as between dn and d1n.
-- A Metal3 strap doubles the source strap out to both edges, tied to it by Via2 along its length.
-- Metal3 lines carry each cascode node from its strap in the common-source row to its strap in the cascode row, three lines a side in cascode_core. One Metal3 line a side takes each drain from the centre of its strap to the top edge.
+- A Metal3 strap doubles the source strap out to both edges, tied to it by Via2 along its length. Below the common-source row it widens into a Metal3 tab down to the bottom edge, which carries the vss pin across the centre line.
+- Metal3 lines 1 µm wide, with two Via2 across at each end, carry each cascode node from its strap in the common-source row to its strap in the cascode row (two lines a side in cascode_core). A Metal3 plate over the whole drain strap of each side, tied to it by Via2 along its length, takes the drain to the top edge.
 - Each row sits in its own closed ring of substrate ties (Activ, pSD, Cont and Metal1). The two rings share the side between the rows, which keeps the cascode node short.
 
 ## Figures
@@ -43,49 +45,58 @@ Every figure in this section is of the drawing described above, from these comma
 ```
 make all
 signoff run signoff/driver.toml
-signoff extract signoff/driver.toml cascode_core cascode_core_1um
+signoff extract signoff/driver.toml cascode_core cascode_core_1um stage_core
 python3 -m aitch_bias.extracted wiring build/extracted/CELL.spice --cell CELL --pairs dp:dn:0.5,d1p:d1n:0.3,gp:gn:0.3
-python3 -m aitch_bias.extracted source-drop build/extracted/CELL.spice --cell CELL --max-mv 4 --run build/studies/source_drop/CELL_extracted
-python3 -m aitch_bias.extracted source-drop cells/CELL.spice --cell CELL --run build/studies/source_drop/CELL_schematic
+python3 -m aitch_bias.extracted source-drop build/extracted/CELL.spice --cell CELL --vg1 VG1 --vg2 VG2 --run build/studies/source_drop/CELL_extracted_VG1
+python3 -m aitch_bias.extracted source-drop cells/CELL.spice --cell CELL --vg1 VG1 --vg2 VG2 --run build/studies/source_drop/CELL_schematic_VG1
 ```
 
-`make check-core` runs the wiring and source drop readings of both cells with their limits, and `make check` runs it. The previous drawing (ABBA rows, commit 6afebb7) was read with the same two commands on netlists that `signoff extract` had written from it.
+`make check-core` runs the wiring and source drop readings of every cell at the bias of the transient cost study with their limits, and `make check` runs it. Two earlier drawings were read with the same commands on netlists that `signoff extract` had written from them: the first drawing (ABBA rows, commit 6afebb7) and the first mirrored drawing (commit 59bd34d, before the gate straps, the vss pin on the centre line and the output plates).
 
-| figure | cascode_core | cascode_core_1um | run |
-|---|---|---|---|
-| area | 247.5 µm² (18.92 by 13.08 µm) | 241.2 µm² (32.20 by 7.49 µm) | `signoff run`, CELL.area_um2, and the LEF |
-| wiring capacitance, all nets | 36.10 fF | 51.52 fF | wiring, total_wiring_ff, equal to the pex figure of `signoff run` for cascode_core |
+| figure | cascode_core | cascode_core_1um | stage_core | run |
+|---|---|---|---|---|
+| area | 247.5 µm² (18.92 by 13.08 µm) | 241.2 µm² (32.20 by 7.49 µm) | 871.8 µm² | `signoff run`, CELL.area_um2, and the LEF |
+| wiring capacitance, all nets | 38.58 fF | 56.26 fF | 171.42 fF | wiring, total_wiring_ff, equal to the pex figure of `signoff run` |
 
 ### Wiring capacitance of the halves
 
 Each figure is the sum of the extracted capacitors between the net and every other net.
 
-| net | cascode_core, before (fF) | cascode_core, now (fF) | cascode_core_1um, before (fF) | cascode_core_1um, now (fF) |
-|---|---|---|---|---|
-| dp | 14.52 | 6.05 | 25.77 | 6.97 |
-| dn | 11.61 | 6.05 | 20.38 | 6.97 |
-| d1p | 15.27 | 10.17 | 21.04 | 14.37 |
-| d1n | 15.53 | 10.17 | 24.93 | 14.37 |
-| gp | 2.15 | 1.36 | 3.86 | 2.31 |
-| gn | 2.07 | 1.36 | 3.72 | 2.31 |
+| net | cascode_core, first drawing (fF) | cascode_core, now (fF) | cascode_core_1um, first drawing (fF) | cascode_core_1um, now (fF) | stage_core, now (fF) |
+|---|---|---|---|---|---|
+| dp | 14.52 | 7.14 | 25.77 | 8.30 | 26.10 |
+| dn | 11.61 | 7.14 | 20.38 | 8.30 | 26.10 |
+| d1p | 15.27 | 10.22 | 21.04 | 14.47 | 43.95 |
+| d1n | 15.53 | 10.22 | 24.93 | 14.47 | 43.95 |
+| gp | 2.15 | 1.76 | 3.86 | 3.53 | 10.46 |
+| gn | 2.07 | 1.76 | 3.72 | 3.53 | 10.46 |
 
-The partners now agree to the last printed digit (limits 0.5 fF for dp and dn, 0.3 fF for the others). The drain wiring fell by more than half, because the shield no longer runs beside one drain only and the drains no longer run side by side over the whole row. The coupling between dp and dn is 0.62 fF in cascode_core (6.77 fF before), and between d1p and d1n 0.73 fF.
+The partners now agree to the last printed digit (limits 0.5 fF for dp and dn, 0.3 fF for the others). The drain wiring fell by half, because the shield no longer runs beside one drain only and the drains no longer run side by side over the whole row. The coupling between dp and dn is 1.11 fF in cascode_core (6.77 fF on the first drawing), and between d1p and d1n 0.68 fF.
 
 ### Source drop and quiescent current
 
-The core is biased as in the transient cost study: gp and gn at 0.9 V, vg2 at 2.3 V, each drain fed from 2.5 V through 15.08 Ω (its half of the output winding), tt at 27 °C. The drop is the voltage of each common-source source terminal of the extracted netlist over the vss pin.
+Each drain is fed from 2.5 V through 15.08 Ω (its half of the output winding of the transient cost bench), tt at 27 °C. The drop is the voltage of each common-source source terminal of the extracted netlist over the vss pin. The bias of the transient cost study is VG1 = 0.9 V and VG2 = 2.3 V, where the 4 mV limit applies. The sized stage sits at 1.0 V and 2.47 V (designs/stage.toml), and 1.3 V with 2.5 V stands for the top of the bias range.
 
-| cell | drawing | source drop (mV) | quiescent current, extracted (mA) | quiescent current, schematic (mA) | shortfall |
-|---|---|---|---|---|---|
-| cascode_core | before | 12.24 to 12.85 | 5.273 | 5.609 | 6.0% |
-| cascode_core | now | 2.06 to 3.45 | 5.509 | 5.609 | 1.8% |
-| cascode_core_1um | before | up to 13.68 | 2.264 | 2.409 | 6.0% |
-| cascode_core_1um | now | 1.87 to 3.00 | 2.373 | 2.409 | 1.5% |
+| cell | drawing | VG1, VG2 (V) | source drop (mV) | current, extracted (mA) | current, schematic (mA) | shortfall |
+|---|---|---|---|---|---|---|
+| cascode_core | first | 0.9, 2.3 | 12.24 to 12.85 | 5.273 | 5.609 | 6.0% |
+| cascode_core | now | 0.9, 2.3 | 1.60 to 2.77 | 5.525 | 5.609 | 1.5% |
+| cascode_core | now | 1.0, 2.47 | 2.28 to 3.94 | 7.863 | 8.003 | 1.7% |
+| cascode_core | now | 1.3, 2.5 | 3.91 to 6.76 | 13.48 | 13.97 | 3.5% |
+| cascode_core_1um | first | 0.9, 2.3 | up to 13.68 | 2.264 | 2.409 | 6.0% |
+| cascode_core_1um | now | 0.9, 2.3 | 1.02 to 1.74 | 2.385 | 2.409 | 1.0% |
+| stage_core | first mirrored | 0.9, 2.3 | up to 24.29 | 22.06 | 24.33 | 9.3% |
+| stage_core | first mirrored | 1.0, 2.47 | up to 34.31 | 31.16 | 34.80 | 10.5% |
+| stage_core | now | 0.9, 2.3 | 3.71 to 4.86 | 23.73 | 24.33 | 2.5% |
+| stage_core | now | 1.0, 2.47 | 5.29 to 6.92 | 33.78 | 34.80 | 2.9% |
+| stage_core | now | 1.3, 2.5 | 8.84 to 11.55 | 56.39 | 59.65 | 5.5% |
 
-The wide source columns, the larger share of the strap height and the Metal3 stack each took part of the drop. With the source strap narrowed to a quarter of the height again (tests/faults/source_strap_narrow.patch applied to a copy, then `make check-core`), the drop is 7.74 mV, and the planted fault of that name must fail the check.
+The two sides of every cell now draw the same current to within 0.001% (side_imbalance_pct). On the first mirrored drawing the vss pins sat at both cell edges, the extraction anchored the port at one of them, and the sides of stage_core differed by 1.8% at 0.9 V. The wide source columns, the larger share of the strap height, the Metal3 stack and the single pin on the centre line each took part of the drop. With the source strap narrowed to a quarter of the height again (tests/faults/source_strap_narrow.patch applied to a copy, then `make check-core`), cascode_core reads 5.67 mV, and the planted fault of that name must fail the check.
+
+stage_core meets neither 4 mV at 0.9 V nor at its own bias. Most of its drop lies in each source column (the contacts, Via1 and Via2 under about 1.4 mA a column at 1.0 V), not along the strap, since the drop varies by only 1.2 mV across the row. `make check-core` prints it without holding it (design review, M4).
 
 ## Known limits
 
 - Each pair is drawn as one row. At 1 µm fingers the cell cascode_core_1um is 32.2 µm wide and 7.5 µm high, and its straps are long and thin. Folding a pair into several rows is not built yet.
-- The straps and lines are drawn to the layout rules only. Their widths were not checked against the current density limits of the metals.
-- The extracted devices carry pre_layout=0. At the gates the extraction gives about a quarter less capacitance than the schematic, and at the drains it now gives 18.1 fF against 29.8 fF (the study Transient cost of the extracted cascode core), because the mirrored drawing carries less drain wiring than the model's allowance assumes. The sparam comparison of schematic and extracted netlist will settle what this does to S21.
+- The extracted devices carry pre_layout=0. At the gates the extraction gives about a fifth less capacitance than the schematic, and at the drains it gives 19.1 fF against 29.8 fF (the study Transient cost of the extracted cascode core), because the mirrored drawing carries less drain wiring than the model's allowance assumes. On stage_core the same holds at a larger scale (design review, M1).
+- The straps, lines and vias are drawn to the layout rules, not yet to the current density limits of the SG13G2 Process Specification, section 2.15. At the sized stage's current several via arrays carry more than their limit (design review, M2).

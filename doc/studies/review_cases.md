@@ -32,7 +32,7 @@ The deck is the VG2 node alone: R2 = 250 kΩ from VDD, R3 = 1 MΩ to VG1, and a 
 | implied_offset_mv (started at quiescent) | 58.4 |
 | implied_offset_preset_mv | 0.03 |
 
-After 88 ns of a 3.2 µs time constant, VG2 has made under 3% of its move and is still 58 mV low. At 240 ns, twice the longest (114 ns) that the transient cost study (Transient cost of the extracted cascode core, section Power bench budget) allows one block of the power run, it is still 56 mV low. The lv drain voltage follows VG2 almost one for one, so a bench of this length understates lv_vds_peak_v at the top steps by about that much. The implied offset (the mean current into the bypass capacitor times the node's DC resistance) reads the same 58 mV on the node started at rest and 0.03 mV on the preset node, so it tells a settled node from an unsettled one within a single short run.
+After 88 ns of a 3.2 µs time constant, VG2 has made under 3% of its move and is still 58 mV low. At 240 ns, almost twice the longest (131 ns) that the transient cost study (Transient cost of the extracted cascode core, section Power bench budget) allows one block of the power run, it is still 56 mV low. The lv drain voltage follows VG2 almost one for one, so a bench of this length understates lv_vds_peak_v at the top steps by about that much. The implied offset (the mean current into the bypass capacitor times the node's DC resistance) reads the same 58 mV on the node started at rest and 0.03 mV on the preset node, so it tells a settled node from an unsettled one within a single short run.
 
 ## R2, least power inside the gain window
 
