@@ -47,6 +47,8 @@ def build(arguments):
     _write(out / "lef" / f"{design.cell}.lef", abstract)
     print(f"built {design.cell}: {sum(not f.dummy for f in built.fingers)} fingers, "
           f"{sum(f.dummy for f in built.fingers)} dummies, into {out}")
+    print("sides' gate centroids apart: " + ", ".join(f"{pair} {distance / 1000:.2f} um"
+                                                      for pair, distance in built.separations.items()))
 
 
 def transformers(arguments):

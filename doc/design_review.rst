@@ -126,6 +126,75 @@ Faults found while building, kept here with the run that showed them.
      - Wide source columns (two contact columns under two Via1 columns), a source strap of three quarters of the strap height, a Metal3 strap stacked over it, and a single vss pin on a Metal3 tab across the centre line. ``make check-core`` holds the largest drop at 4 mV on cascode_core and cascode_core_1um, and the side currents within 0.1% on every cell.
      - Mended on the two cores. ``python3 -m aitch_bias.extracted source-drop`` gives 1.60 to 2.77 mV on cascode_core and 1.02 to 1.74 mV on cascode_core_1um, and the extracted current is 1.5% and 1.0% below the schematic's (doc/cascode_core.md). The planted fault source_strap_narrow (the strap shares swapped) reads 5.67 mV and fails the check. Open on stage_core (M4).
    * - W4
-     - The plain stage that ``aitch-bias size`` chose steps the 100 Ω source down to a common-source gate of a few ohms through a narrow input match. Its S21 moves by several dB with the gate capacitance and resistance: the same sizes read with merged instances (27% less gate capacitance at 1 GHz, 42 Ω against 3.84 Ω of gate resistance) lose 15 dB at 24 GHz, and with rfmode=0 (10% less capacitance) the peak moves from 23.25 to 26.5 GHz. The extracted gate shows 24% less capacitance than the schematic (W1), so S21 after extraction may be far from the schematic's.
+     - The plain stage that ``aitch-bias size`` chose steps the 100 Ω source down to a common-source gate of a few ohms through a narrow input match. Its S21 moves by several dB with the gate capacitance and resistance: the same sizes read with merged instances (27% less gate capacitance at 1 GHz, 42 Ω against 3.84 Ω of gate resistance) lose 15 dB at 24 GHz, and with rfmode=0 (10% less capacitance) the peak moves from 23.25 to 26.5 GHz. The extracted gate of cascode_core shows 22% less capacitance than the schematic (W1), so S21 after extraction may be far from the schematic's.
      - ``aitch-bias evaluate designs/stage.toml --views fingers,plain,merged`` and merged_gate.sp (the study Stage sizing).
-     - Open. The sizing does not yet judge S21 over a spread of gate capacitance, and the drawn stage must be run on both netlists (W1) before its S21 is trusted.
+     - Open. The sizing does not yet judge S21 over a spread of gate capacitance. The drawn core of the sized stage now runs in ``aitch-bias evaluate`` (view extracted, M1), but the transformers are still matched to the schematic.
+
+Review of the mirrored drawing
+------------------------------
+
+Drawing the two sides as mirror images (W2) changed the Array compiler section of the architecture, so the change was reviewed once by a reviewer who had not worked on it, with the architecture, the design review and the compiler's source. The reviewer compiled the core of the sized stage, extracted it and ran it in the sparam bench. The rows below give each finding with the figures of our own committed runs; the reviewer's own decks were not kept. stage_core, the core with the devices of the sized stage, was added to the signed-off cells as a result.
+
+.. list-table:: Findings of the review of the mirrored drawing
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - M1
+     - critical
+     - The schematic's layout allowance (pre_layout=1) no longer matches the drawn drains, so the sizing tunes the output to a capacitance the layout does not have. On cascode_core dp shows 29.8 fF in the schematic and 19.1 fF extracted (gate_capacitance.sh). On the sized stage, ``aitch-bias evaluate designs/stage.toml --views fingers,prelayout0,extracted`` (after ``make check-core`` has extracted stage_core) gives S21 at 24 GHz of 8.33, 5.24 and 10.90 dB at tt, ss and ff on the schematic and 7.48, 4.28 and 10.09 dB on the extracted stage_core, whose gain peaks at 28.0 GHz instead of 23.25 GHz. Taking the lower of the two (W1) cannot retune a detuned match.
+     - Size on the drawn core. The sizing judges its best candidates on their extracted core (``signoff extract`` of stage_core takes about 4 s) or on per-finger wiring read from compiled cores, and keeps the schematic as a second estimate.
+     - Open. The extracted view of ``aitch-bias evaluate`` is built; the sizing with the interstage inductor (attempt 2) must use it, and the F7 comparison must run on the stage it chooses.
+   * - M2
+     - critical
+     - The straps and via arrays are drawn to the layout rules, not to the current density limits of the SG13G2 Process Specification, section 2.15 (0.4 mA a Via1 or Via2). At 3 µm fingers each common-source drain column of stage_core has a single Via1 (its cascode node strap is 0.6 µm tall), which at the sized bias carries two fingers' current, about 1.4 mA (the source-drop reading of stage_core gives 33.78 mA for both sides, 24 fingers a side). The cascode columns have two Via1 each, about 0.38 mA a via at the sized bias and 0.6 mA at VG1 = 1.3 V (56.39 mA), by calculation from the same readings.
+     - Size every strap, line and via array from its branch current at the top of the bias curve. Drain columns of the common-source row need two Via1 columns or a taller strap.
+     - Open. The architecture's current density check is not built; it is to run on stage_core at the top of the bias curve, with a planted single-via case that must fail.
+   * - M3
+     - major
+     - Each side's gate was fed through the Via1 row under a single input line, and the gate rail carried the rest, which doubled the series input resistance at 24 GHz. The input transformer steps the gate down to a few ohms (W4), so this was the largest single loss in the extracted stage.
+     - A Metal2 strap over each gate rail, with Via1 along its whole length, joined to the input line (doc/cascode_core.md, Layout).
+     - Mended. The extracted stage_core reads 7.48 dB at tt in the run of M1. The gate resistance is not held by a check.
+   * - M4
+     - major
+     - The 4 mV source drop is met only on the small cores. stage_core reads 4.86 mV at the bias of the transient cost study, 6.92 mV at the sized bias and 11.55 mV at VG1 = 1.3 V, with 2.9% less current than the schematic at the sized bias (doc/cascode_core.md, Source drop). The drop lies mostly in each source column (contacts, Via1 and Via2), since it varies by only 1.2 mV along the row.
+     - Fewer ohms a column (more Via1 rows, a taller source strap, an upper-metal vss plate with via arrays along the strap). A limit for the sized stage must come from the S21 and P1dB it costs.
+     - Open. ``make check-core`` prints the drop of stage_core and does not hold it.
+   * - M5
+     - major
+     - With vss pins at both cell edges the extraction anchored the port at one of them, so the extracted p and n sides saw different source resistance and drew different currents (1.8% on stage_core at 0.9 V), an imbalance that the layout does not have and that neither the mirror check nor the wiring check sees.
+     - A single vss pin on a Metal3 tab across the centre line.
+     - Mended. The sides of every cell draw the same current to within 0.001%, and ``make check-core`` holds them within 0.1% (side_imbalance_pct).
+   * - M6
+     - major
+     - The path from the common-source drains to the cascode sources adds resistance in series with the interstage inductor (a single Via1 a drain column, and a single Via2 at each end of each cascode node line), which lowers the inductor's effective Q below the 15 that the feasibility figure assumed.
+     - Cascode node lines 1 µm wide with two Via2 across at each end (built). The drain column vias follow M2. The connection resistance is counted inside the Q ceiling when Ls is sized.
+     - Partly mended. Open for the interstage inductor model and its check.
+   * - M7
+     - major
+     - The architecture asks for the Mb1 pair in ABBA and for equal gp and gn wiring in every differential block. Mb1's gates carry RF from gp and gn through Cc, so an ABBA Mb1 row cannot give them mirror-image wiring, while common centroid gains little there because the two devices share drain and source.
+     - Draw Mb1 as mirrored halves with drain and source shared across the centre line, and add its gate and Cc nets to the mirror pairs.
+     - Open. The bias network is not drawn yet.
+   * - M8
+     - major
+     - The mirror check compared layers only up to Metal3, so a stub on Metal4 or an inductor turn on one side only would pass. It takes its axis from the PR boundary, so a block with a single-ended part beside the core will fail it.
+     - Every other drawn layer is compared by geometry (built, tests/test_mirror.py plants a Metal4 stub). The axis and region of a block must come from its core, and the pairs must grow by s2p and s2n, the feedback nets and the Mb1 nets.
+     - Partly mended. The axis and the block pairs are open until the first block is drawn.
+   * - M9
+     - minor
+     - The architecture's Array compiler section and the README still described the RF pairs as ABBA.
+     - The README and doc/cascode_core.md describe the mirrored halves. The architecture is not the project's to edit; this table records the change.
+     - Mended in the project's documents.
+
+The reviewer found these sound:
+
+- The halves are exact mirror images on every cell, and the resistance from each port to each device terminal is the same on both sides.
+- The coupling between dp and dn across the centre line is about 1 fF (``python3 -m aitch_bias.extracted wiring``), against 6.77 fF on the first drawing, which adds little to the differential output capacitance.
+- The cost of giving up the common centroid is small. The sides' gate centroids lie 16.32 µm (common source) and 37.06 µm (cascode) apart in stage_core (``aitch-bias build``). The reviewer compared a linear threshold gradient over that distance with the random mismatch that the kit's models give the halves and found the gradient would have to be large to matter; that calculation was not kept, and no run of ours repeats it. No row of the specification is sensitive to a current imbalance of a fraction of a percent.
+- The least Rollett k of the extracted stage stays at 2.85 or more at every corner (the run of M1).
+- Mirrored halves let the interstage inductors, RF and CF and the transformer ends be placed for each side without crossovers.
+

@@ -168,3 +168,11 @@ def test_stage_core_takes_the_sized_stage():
     stage = load_cascode_core(ROOT / "designs" / "stage.toml")
     assert core.cell == "stage_core"
     assert (core.common_source, core.cascode, core.ratio) == (stage.common_source, stage.cascode, stage.ratio)
+
+
+def test_centroid_separation_against_a_worked_sum():
+    # Common-source row of cascode_core, gate centres of side n from the centre line (nm):
+    # wide source column 360, gate 130, cascode node column 380, and so on, so the gates sit at
+    # 425, 935, 1785 and 2295 nm; their mean is 1360 nm and the sides lie 2720 nm apart.
+    built = cascode_core.build(load_cascode_core(DESIGN))
+    assert built.separations["common source"] == pytest.approx(2720)

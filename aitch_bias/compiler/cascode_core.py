@@ -26,6 +26,7 @@ class Built:
     fingers: list
     pins: dict = field(default_factory=dict)       # net -> [(metal name, box)]
     probes: dict = field(default_factory=dict)
+    separations: dict = field(default_factory=dict)  # pair -> nm between the centroids of its sides
 
 
 def pair_specs(design):
@@ -210,4 +211,5 @@ def build(design):
         probe_boxes[net] = (metal, box)
     cell.shapes(layout.layer(*layers.PR_BOUNDARY)).insert(extent.moved(origin))
 
-    return Built(layout, cell, lower_fingers + upper_fingers, placed, probe_boxes)
+    separations = {"common source": lower.centroid_separation, "cascode": upper.centroid_separation}
+    return Built(layout, cell, lower_fingers + upper_fingers, placed, probe_boxes, separations)

@@ -374,6 +374,13 @@ class Row:
                     self.half.add(layers.VIA1, cut_box(x, y, VIA))
 
     @property
+    def centroid_separation(self):
+        """Distance between the gate centroids of side A and side B."""
+        real = [gate for gate in self.gates if not gate.finger.dummy]
+        centroid = sum(gate.x + gate.length / 2 for gate in real) / len(real)
+        return 2 * abs(centroid)
+
+    @property
     def span(self):
         return self.islands[0]["start"], -self.islands[0]["start"]
 

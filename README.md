@@ -56,6 +56,7 @@ open items:
 | `make models` | writes models/transformer.lib from designs/stage.toml |
 | `aitch-bias transformer designs/stage.toml --out build/models/transformer.lib --loss` | the same models, and the least insertion loss each one claims |
 | `make study-stage` | S-parameters of the sized stage at every corner, per finger, with rfmode=0 and merged |
+| `aitch-bias evaluate designs/stage.toml --views fingers,prelayout0,extracted` | the same without the model's layout allowance, and on the extracted stage_core (after `make check-core`) |
 | `make check-guard` | the guard ring rule on every cell, drawn afresh |
 | `make check-mirror` | side n of every cell against the mirror image of side p, on every layer and pair of nets |
 | `make check-core` | extracts both cells; wiring capacitance of each pair of nets and the common-source drop at the quiescent bias, against their limits |

@@ -28,7 +28,7 @@ The cascode nodes d1p and d1n carry text labels on their Metal3 lines, so that b
 
 The two halves are mirror images about the vertical centre line of the cell. Every finger of side p lies left of the line and every finger of side n right of it, and the compiler draws only side p and mirrors it, renaming each net of side p to its partner (gp to gn, d1p to d1n, dp to dn). The nets that both sides share (vss, vg2 and the shield) are drawn across the line. gp and gn, d1p and d1n, dp and dn therefore carry the same shapes on every layer, which `make check-mirror` confirms on both cells.
 
-The two sides do not share a centroid. The centroids of side p and side n lie half a row apart (2.72 µm in the common-source row of cascode_core and 7.18 µm in its cascode row, measured on the gates of the GDS), so a linear gradient across the cell appears as a mismatch between the halves. We take this in exchange for identical wiring: at 24 GHz an unequal load on the halves turns differential drive into common mode, and a pair cannot be both mirrored net by net and common-centroid in one row without a crossover that breaks the mirror itself. How the Mb1 pair of the bias network is drawn is left to the bias network: its gates carry RF from gp and gn through Cc, so the same argument may apply to it (design review, M7).
+The two sides do not share a centroid. The centroids of side p and side n lie half a row apart (2.72 µm in the common-source row of cascode_core and 7.18 µm in its cascode row, 16.32 and 37.06 µm in stage_core, as `aitch-bias build` prints them), so a linear gradient across the cell appears as a mismatch between the halves. We take this in exchange for identical wiring: at 24 GHz an unequal load on the halves turns differential drive into common mode, and a pair cannot be both mirrored net by net and common-centroid in one row without a crossover that breaks the mirror itself. How the Mb1 pair of the bias network is drawn is left to the bias network: its gates carry RF from gp and gn through Cc, so the same argument may apply to it (design review, M7).
 
 - Each pair is one row with a dummy finger at each end on its own island of Activ, every terminal on vss. LVS drops the dummies, and the schematic leaves them out.
 - In the common-source row the two halves share the source column on the centre line, and the diffusion runs without a break. The sources (vss) take the outer and every second column, and the cascode nodes the columns between, each shared by two fingers. The source columns are wide, with two columns of contacts under two columns of Via1, to lower the resistance of the node that carries the current of two fingers. The gates of each side are contacted in a poly bar below the row, under a Metal1 rail and a Metal2 strap joined to it by Via1 along its whole length, and the rails end short of the centre line. The input line meets the middle of the strap.

@@ -55,6 +55,18 @@ The same sizes in the other two device views (the same `evaluate` run):
 
 The plain model has about 10% less gate capacitance (130 against 143 fF for 24 fingers at 24 GHz in merged_gate.sp), so the stage tuned for the RF model peaks 3 GHz higher and loses 0.5 dB at 24 GHz, although its peak is 0.4 dB higher. The merged device is far worse, for a reason the architecture did not list. In doc/studies/stage_sizing/merged_gate.sp one ng=24 instance of 72 µm shows 42.0 Ω of series gate resistance against 3.84 Ω for 24 separate fingers, and at 24 GHz 73 fF of apparent gate capacitance and 47 mS of gm against 143 fF and 57 mS (both draw 17.4 mA at V_GS = 1.0 V). The input transformer steps 100 Ω down to a gate of a few ohms, so the extra gate resistance takes most of the signal. A sizing on merged devices would have chosen another stage, so the merged row is not the error of a merged search, only the error of reading this stage with merged devices.
 
+### The same sizes drawn
+
+stage_core is the core of this stage drawn by the compiler (doc/cascode_core.md). With the transformers and ideal bias unchanged, `aitch-bias evaluate designs/stage.toml --views fingers,prelayout0,extracted`, run after `make check-core` has extracted stage_core, gives:
+
+| view | S21 tt / ss / ff (dB) | peak S21 at tt | least k tt / ss / ff |
+|---|---|---|---|
+| per finger, rfmode=1 (as above) | 8.33 / 5.24 / 10.90 | 8.58 dB at 23.25 GHz | 11.20 / 16.68 / 7.76 |
+| per finger, pre_layout=0 | 6.30 / 2.92 / 9.11 | 9.55 dB at 29.25 GHz | 9.44 / 13.80 / 6.57 |
+| extracted stage_core | 7.48 / 4.28 / 10.09 | 10.84 dB at 28.00 GHz | 3.61 / 4.62 / 2.85 |
+
+The drawn core loses 0.8 to 1.0 dB at 24 GHz against the schematic, and its gain peaks 4.75 GHz higher and 2.3 dB taller. The schematic's layout allowance (pre_layout=1) adds more drain capacitance than the drawing carries, so the output transformer was tuned for a capacitance that the layout does not have (design review, M1). This is not yet an S21 attempt after extraction, since the stage was not re-sized on its drawn core.
+
 ## The search
 
 `aitch-bias size` (`make size`) runs a seeded TPE search (optuna 5.1.0, multivariate and grouped, with a constant liar so that eight trials are asked together). Each trial is one stage. It is simulated with the committed sparam bench at tt, ss and ff, once at the quiescent bias and once at the top of the bias range, six `sp` runs from 1 to 50 GHz, each with an `op` before it. The corners are read from the locked limits file (MOS, RES and CAP corner and temperature). The stage in the runs is the compiler's device list, one `ng=1`, `rfmode=1` instance per finger, with rppd and cmim from the kit for RF and CF, ideal sources for VG1 and VG2, and the two transformers from the model.
@@ -84,11 +96,11 @@ Read from build/size/trials.csv of that run: the seven refused candidates had a 
 - The search ran to the top of its VG1 range (1.0 V) and VG2 near its top (2.47 V), and to large devices. The VG1 range ends at 1.0 V so that the top of the bias range, 0.5 V higher, stays under the 1.65 V V_GS limit of the lv device (SG13G2 Process Specification, section 2.1) with some room. The stage draws 17.4 mA a side at tt, more than twice the 8.0 mA of the feasibility study's plain stage. The sizing has no bound on DC power yet, so it buys gain with current. The back-off saving and PAE will need that bound.
 - The gain curve flattens (0.18 dB gained over the last 180 trials), so more trials of this search would not close a 2.76 dB gap. The feasibility study reached 5.7 dB at ss for the plain stage with lumped transformers at the model's ceilings (k = 0.8, Q = 15, 5 fF at each end). Our geometric model adds the real interwinding and substrate capacitance, and only one transformer reaches the k ceiling, so 5.24 dB is in line with it.
 - At the top of the bias range the common-source drain falls to 0.30 to 0.36 V and S21 falls by 6.7 to 9.7 dB: the cascode node drops as the current doubles. This is the plain stage's form of finding L1 of the design review, and the large-signal checks of sizing will have to judge it.
-- The input match is narrow. A gate capacitance a quarter lower (the merged view, and finding W1, where the extracted common-source gate shows 24% less than the schematic) detunes it, so S21 after extraction may differ from these figures by several dB.
+- The input match is narrow. A gate capacitance a quarter lower (the merged view, and finding W1, where the extracted common-source gate of cascode_core shows 22% less than the schematic) detunes it. The drawn core (above) shows that the output side detunes too.
 
 ## Not run
 
-- Layout: the stage is not drawn, so nothing here is extracted. The pre-layout S21 row and the extracted comparison of finding F7 wait for the drawn stage.
+- Layout of the whole stage: only its core is drawn (stage_core, without inductors, feedback or bias network). The pre-layout S21 row and the extracted comparison of finding F7 wait for the drawn stage.
 - Large-signal checks (P1dB, lv drain swing), the common mode and the kick, and the crossings.
 - Mismatch beyond the samples at tt noted above, and the transformer model at any corner: the model is fixed, with the metal resistance taken at 85 °C.
 - The second and third S21 attempts (series inductor, shunt resonance at the cascode node).
