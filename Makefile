@@ -92,7 +92,7 @@ check-core: all
 	  $(PYTHON) -m aitch_bias.extracted source-drop build/extracted/$(cell).spice --cell $(cell) \
 	    $(CORE_LIMITS) $(DROP_LIMITS_$(cell)) --run build/studies/source_drop/$(cell)_extracted \
 	    > build/source_drop_$(cell).txt || { cat build/source_drop_$(cell).txt; exit 1; }; \
-	  echo "$(cell): $$(grep '^source_drop_mv' build/source_drop_$(cell).txt), \
+	  echo "$(cell): $$(grep '^source_drop_mv' build/source_drop_$(cell).txt)$(if $(DROP_LIMITS_$(cell)),, (not held)), \
 	    $$(grep '^side_imbalance_pct' build/source_drop_$(cell).txt), $$(tail -1 build/source_drop_$(cell).txt)";)
 
 # STUDIES

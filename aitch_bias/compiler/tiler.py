@@ -158,6 +158,8 @@ class Row:
         self.fingers = fingers
         self.wide = tuple(wide)
         self.shares = shares or [1] * len(strap_levels)
+        if len(self.shares) != len(strap_levels):
+            raise ValueError(f"{len(self.shares)} strap shares for {len(strap_levels)} strap levels")
         self.side_a = [finger for finger in fingers if finger.role == "A"]
         side_b = [finger for finger in fingers if finger.role == "B"]
         if not self.side_a or len(self.side_a) != len(side_b):
