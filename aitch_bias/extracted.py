@@ -51,6 +51,7 @@ class Element:
     nodes: list
     model: str = ""
     value: float = math.nan
+    parameters: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -110,7 +111,8 @@ def element_of(tokens, where):
         end = parameters[0] if parameters else len(tokens)
         if end < 3:
             raise ExtractedError(f"{where}: {name} needs nodes and a subcircuit")
-        return Element(name, 0, tokens[1:end - 1], model=tokens[end - 1])
+        parameters = dict(token.split("=", 1) for token in tokens[end:] if "=" in token)
+        return Element(name, 0, tokens[1:end - 1], model=tokens[end - 1], parameters=parameters)
     raise ExtractedError(f"{where}: element {name} is neither R, C nor X")
 
 

@@ -90,25 +90,36 @@ def load_stage(path):
 
 
 # NETLIST
-def extracted_body(path):
-    """Element lines of the one core subcircuit in an extracted netlist, ports as the compiler names them."""
+def extracted_body(path, core):
+    """Element lines of an extracted core netlist, refused unless it is the core of this stage.
+
+    The netlist is read by the project's own reader of extracted netlists; the lines go into the
+    stage as they were written, continuation lines and all.
+    """
     from .compiler.cascode_core import PORTS as CORE_PORTS
+    from .compiler.netlist import format_um
+    from .extracted import ExtractedError, read_cell
 
     path = Path(path)
     try:
-        text = path.read_text()
-    except OSError as error:
-        raise DesignError(f"cannot read the extracted netlist {path} ({error.strerror}); "
-                          f"build and extract the core first") from None
-    lines = text.splitlines()
-    heads = [index for index, line in enumerate(lines) if line.lower().startswith(".subckt")]
-    ends = [index for index, line in enumerate(lines) if line.lower().startswith(".ends")]
-    if len(heads) != 1 or len(ends) != 1 or ends[0] < heads[0]:
-        raise DesignError(f"{path}: expected exactly one .subckt ... .ends")
-    ports = lines[heads[0]].split()[2:]
-    if ports != CORE_PORTS:
-        raise DesignError(f"{path}: ports {' '.join(ports)}, expected {' '.join(CORE_PORTS)}")
-    return lines[heads[0] + 1:ends[0]]
+        cell = read_cell(path, path.stem)
+    except ExtractedError as error:
+        raise DesignError(f"cannot read the extracted netlist: {error}; build and extract the core first") from None
+    if cell.ports != CORE_PORTS:
+        raise DesignError(f"{path}: ports {' '.join(cell.ports)}, expected {' '.join(CORE_PORTS)}")
+    for pair in (core.common_source, core.cascode):
+        drawn = sum(1 for element in cell.of_kind("x") if element.model == pair.device
+                    and element.parameters.get("w") == f"{format_um(pair.finger_um)}")
+        wanted = 2 * pair.fingers + 2      # both sides and a dummy at each end
+        if drawn != wanted:
+            raise DesignError(f"{path} holds {drawn} {pair.device} fingers of {pair.finger_um:g} um, "
+                              f"the stage draws {wanted}; extract the core of this stage first")
+
+    lines = path.read_text().splitlines()
+    head = next(index for index, line in enumerate(lines)
+                if line.lower().split()[:2] == [".subckt", cell.name])
+    end = next(index for index in range(head, len(lines)) if lines[index].lower().startswith(".ends"))
+    return lines[head + 1:end]
 
 
 def subcircuit(stage, vg1, vg2, devices="fingers", rfmode=1, name="stage", extracted=None):
@@ -130,15 +141,7 @@ def subcircuit(stage, vg1, vg2, devices="fingers", rfmode=1, name="stage", extra
     elif devices == "extracted":
         if extracted is None:
             raise ValueError("the extracted view needs the extracted netlist")
-        body = extracted_body(extracted)
-        for pair in (stage.core.common_source, stage.core.cascode):
-            drawn = sum(1 for line in body if line.lower().startswith("x") and f" {pair.device} " in line
-                        and f" w={format_um(pair.finger_um)} " in line)
-            wanted = 2 * pair.fingers + 2      # both sides and a dummy at each end
-            if drawn != wanted:
-                raise DesignError(f"{extracted} holds {drawn} {pair.device} fingers of {pair.finger_um:g} um, "
-                                  f"the stage draws {wanted}; extract the core of this stage first")
-        lines += body
+        lines += extracted_body(extracted, stage.core)
     elif devices == "merged":
         groups = {}
         for finger in fingers:

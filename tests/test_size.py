@@ -180,7 +180,7 @@ def test_stage_without_layout_allowance():
     assert bare.count(" rfmode=1 pre_layout=0") == fingers.count(" rfmode=1")
 
 
-def extracted_like(stage, path, drop=0, ports="gp gn vg2 dp dn vss"):
+def extracted_like(stage, path, drop=0, ports="gp gn vg2 dp dn vss", wrapped=False):
     """A netlist shaped as Magic writes the core of `stage`: every finger and both dummies of each pair."""
     from aitch_bias.compiler.cascode_core import device_list
     from aitch_bias.compiler.netlist import format_um
@@ -188,26 +188,33 @@ def extracted_like(stage, path, drop=0, ports="gp gn vg2 dp dn vss"):
     fingers = device_list(stage.core)[drop:]
     lines = [f".subckt stage_core {ports}"]
     for index, finger in enumerate(fingers):
-        lines.append(f"X{index} {finger.drain} {finger.gate} {finger.source} vss {finger.model} "
-                     f"ad=1p pd=4u as=1p ps=4u w={format_um(finger.width_um)} l={format_um(finger.length_um)}")
+        parameters = f"w={format_um(finger.width_um)} l={format_um(finger.length_um)}"
+        if wrapped:
+            lines += [f"X{index} {finger.drain} {finger.gate} {finger.source} vss {finger.model}",
+                      f"+ ad=1p pd=4u as=1p ps=4u {parameters}"]
+        else:
+            lines.append(f"X{index} {finger.drain} {finger.gate} {finger.source} vss {finger.model} "
+                         f"ad=1p pd=4u as=1p ps=4u {parameters}")
     lines += ["C0 dp vss 1f", ".ends"]
     path.write_text("\n".join(lines) + "\n")
     return path
 
 
-def test_extracted_view(tmp_path):
+@pytest.mark.parametrize("wrapped", [False, True])
+def test_extracted_view(tmp_path, wrapped):
     stage = load_stage(CASES / "stage.toml")
-    netlist = extracted_like(stage, tmp_path / "stage_core.spice")
+    netlist = extracted_like(stage, tmp_path / "stage_core.spice", wrapped=wrapped)
     text = subcircuit(stage, 0.8, 2.3, devices="extracted", extracted=netlist)
     assert text.startswith(".subckt stage gp gn vg1 dp dn vg2 vdd vss\n")
     assert "C0 dp vss 1f" in text and "Vbias2 vg2 vss 2.3" in text
-    assert text.count(" sg13_lv_nmos ") == 2 * stage.core.common_source.fingers + 2
+    assert text.count(" sg13_lv_nmos") == 2 * stage.core.common_source.fingers + 2
+    assert text.count("\n+ ") == (text.count(" sg13_") if wrapped else 0)
 
 
 @pytest.mark.parametrize("case, message", [
     ("short", "holds 17 sg13_lv_nmos fingers of 2 um, the stage draws 18"),
     ("ports", "ports gp gn vg2 dn dp vss, expected"),
-    ("missing", "cannot read the extracted netlist"),
+    ("missing", "cannot read the extracted netlist: no netlist"),
 ])
 def test_extracted_view_refuses_a_netlist_of_another_core(tmp_path, case, message):
     stage = load_stage(CASES / "stage.toml")
