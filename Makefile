@@ -4,15 +4,19 @@ SIGNOFF ?= signoff
 CELLS := cascode_core cascode_core_1um stage_core
 SOURCES := $(wildcard aitch_bias/*.py aitch_bias/compiler/*.py)
 SIZE_TRIALS ?= 480
+SIZE_MOVES ?= 10
 SMOKE_TRIALS ?= 8
+SHUNT_TRIALS ?= 120
 
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 LEFS := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all views models check-models test size size-smoke study-stage check check-guard check-mirror check-core study-transient clean
+.PHONY: all views models check-models test size size-shunt size-smoke study-stage check check-guard check-mirror check-core study-transient clean
 
-all: $(GDS) $(NETLISTS) $(LEFS) build/models/transformer.lib
+MODELS := build/models/transformer.lib build/models/inductor.lib
+
+all: $(GDS) $(NETLISTS) $(LEFS) $(MODELS)
 
 build/gds/%.gds build/cells/%.spice build/lef/%.lef &: designs/%.toml $(SOURCES)
 	$(PYTHON) -m aitch_bias.cli build $< --out build
@@ -23,30 +27,48 @@ build/gds/stage_core.gds build/cells/stage_core.spice build/lef/stage_core.lef: 
 build/models/transformer.lib: designs/stage.toml $(SOURCES)
 	$(PYTHON) -m aitch_bias.cli transformer $< --out $@
 
+build/models/inductor.lib: designs/stage.toml $(SOURCES)
+	$(PYTHON) -m aitch_bias.cli inductor $< --out $@
+
 # COMMITTED VIEWS
 views: $(NETLISTS)
 	cp $(NETLISTS) cells/
 
-models: build/models/transformer.lib
-	cp $< models/transformer.lib
+models: $(MODELS)
+	cp $(MODELS) models/
 
-# signoff reads a committed .lib as Liberty, so the model library is compared here (signoff/pending).
-check-models: build/models/transformer.lib
-	@cmp models/transformer.lib build/models/transformer.lib \
-	  || { echo "models/transformer.lib differs from its rebuilt copy; run make models"; exit 1; }
+# signoff reads a committed .lib as Liberty, so the model libraries are compared here (signoff/pending).
+check-models: $(MODELS)
+	@for model in $(MODELS); do \
+	  cmp models/$$(basename $$model) $$model \
+	    || { echo "models/$$(basename $$model) differs from its rebuilt copy; run make models"; exit 1; }; \
+	done
 
 # SIZING
-# The full search rewrites designs/stage.toml; run `make models` after it.
+# The full search (attempt 2, with the series spiral, started second from attempt 1) rewrites
+# designs/stage.toml; run `make models views` after it.
+# The TPE search writes its stage as a record, and a pattern search from it writes the design.
 size:
-	$(PYTHON) -m aitch_bias.cli size --trials $(SIZE_TRIALS) --seed 1
+	$(PYTHON) -m aitch_bias.cli size --interstage series --trials $(SIZE_TRIALS) --seed 1 \
+	  --from doc/studies/stage_sizing/attempt1_plain.toml --design doc/studies/stage_sizing/attempt2_tpe.toml
+	$(PYTHON) -m aitch_bias.cli size --interstage series --trials 2 --seed 1 \
+	  --from doc/studies/stage_sizing/attempt2_tpe.toml --moves $(SIZE_MOVES) --out build/size_pattern
+
+# Attempt 3, the shunt spiral at the cascode node, for the record only.
+size-shunt:
+	$(PYTHON) -m aitch_bias.cli size --interstage shunt --trials $(SHUNT_TRIALS) --seed 1 \
+	  --from doc/studies/stage_sizing/attempt1_plain.toml --out build/size_shunt \
+	  --design doc/studies/stage_sizing/attempt3_shunt.toml
 
 # A few trials into build/, so that the search is run on every landing.
 size-smoke:
-	$(PYTHON) -m aitch_bias.cli size --trials $(SMOKE_TRIALS) --seed 1 --out build/size_smoke \
-	  --design build/size_smoke/stage.toml
+	$(PYTHON) -m aitch_bias.cli size --interstage series --trials $(SMOKE_TRIALS) --seed 1 \
+	  --out build/size_smoke --design build/size_smoke/stage.toml
 
 study-stage:
-	$(PYTHON) -m aitch_bias.cli evaluate designs/stage.toml --views fingers,plain,merged
+	$(PYTHON) -m aitch_bias.cli evaluate designs/stage.toml --views fingers,prelayout0 --timed
+	$(PYTHON) -m aitch_bias.cli evaluate doc/studies/stage_sizing/attempt1_plain.toml --views fingers,prelayout0
+	$(PYTHON) -m aitch_bias.cli evaluate doc/studies/stage_sizing/attempt3_shunt.toml --views fingers,prelayout0
 
 # TESTS AND SIGN-OFF
 test: size-smoke

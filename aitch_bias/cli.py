@@ -84,11 +84,42 @@ def transformers(arguments):
                   f"{figures['sweep_least_loss_db']:.3f} dB at {figures['sweep_least_loss_ghz']:.2f} GHz")
 
 
+def inductors(arguments):
+    from . import inductor
+    from .stage import INTERSTAGE_MODEL, load_stage
+
+    stage = load_stage(arguments.design)
+    if stage.interstage.spiral is None:
+        raise DesignError(f"{arguments.design}: the stage has no interstage spiral (kind "
+                          f"\"{stage.interstage.kind}\")")
+    text = inductor.library({INTERSTAGE_MODEL: stage.interstage.spiral}, arguments.design, arguments.temperature)
+    _write(Path(arguments.out), text)
+    print(f"wrote {arguments.out}, metal at {arguments.temperature:g} C")
+    for temperature in (-40.0, 27.0, 85.0):
+        model = inductor.model(stage.interstage.spiral, temperature=temperature)
+        print(f"{INTERSTAGE_MODEL} ({stage.interstage.kind}) at {temperature:g} C: {inductor.describe(model.spiral)}, "
+              f"inner {model.spiral.inner_um:g} um; L {model.l_h * 1e12:.1f} pH (current sheet "
+              f"{model.current_sheet_h * 1e12:.1f}, modified Wheeler {model.wheeler_h * 1e12:.1f}); R DC "
+              f"{model.dc_ohm:.3f} ohm (metal and vias {model.metal_dc_ohm:.3f}, "
+              + (f"of it {model.via_ohm:.3f} in {model.vias_a_end} TopVia2 at each end of the underpass"
+                 if model.spiral.crossings else "no underpass")
+              + f"), R at 24 GHz {model.r_24ghz_ohm:.3f} ohm; Q {model.q:.2f} (metal "
+              f"{model.q_metal:.2f}) at 24 GHz; underpass {model.c_underpass_f * 1e15:.2f} fF, turns "
+              f"{model.c_turns_f * 1e15:.2f} fF, substrate {model.c_substrate_f * 1e15:.2f} fF; self-resonance "
+              f"{model.self_resonance_ghz:.0f} GHz")
+
+
 def size(arguments):
     from . import size as sizing
 
-    command = f"aitch-bias size --trials {arguments.trials} --seed {arguments.seed}"
-    sizing.search(arguments.trials, arguments.seed, arguments.jobs, arguments.out, arguments.design, command)
+    from .stage import load_stage
+
+    command = (f"aitch-bias size --interstage {arguments.interstage} --trials {arguments.trials} "
+               f"--seed {arguments.seed}" + (f" --from {arguments.start}" if arguments.start else "")
+               + (f" --moves {arguments.moves}" if arguments.moves else ""))
+    warm = load_stage(arguments.start) if arguments.start else None
+    sizing.search(arguments.trials, arguments.seed, arguments.jobs, arguments.out, arguments.design, command,
+                  arguments.interstage, warm, arguments.moves)
 
 
 def evaluate(arguments):
@@ -99,15 +130,28 @@ def evaluate(arguments):
     views = arguments.views.split(",")
     if unknown := [view for view in views if view not in sizing.VIEWS]:
         raise DesignError(f"unknown view {', '.join(unknown)}; the views are {', '.join(sizing.VIEWS)}")
-    table = sizing.evaluate(stage, views, arguments.jobs, arguments.out, arguments.extracted)
-    print("view, corner, bias, s21_db, s21_peak_db, s21_peak_ghz, k_min, k_min_ghz, mu_min, mu_min_ghz, "
-          "idd_ma_a_side, vd1p_v, vd1n_v")
+    table, cost = sizing.evaluate(stage, views, arguments.jobs, arguments.out, arguments.extracted,
+                                  timed=arguments.timed)
+    grid = {point: (vg1, vg2) for point, vg1, vg2 in stage.bias_grid(sizing.GRID_STEPS)}
+    print("view, corner, point, vg1_v, vg2_v, s21_db, s21_peak_db, s21_peak_ghz, k_min, k_min_ghz, mu_min, "
+          "mu_min_ghz, idd_ma_a_side, vd1p_v, vd1n_v, vds_cs_v, vdsat_cs_v")
     for view, figures in table.items():
-        for (corner, bias), values in figures.items():
-            print(f"{view}, {corner}, {bias}, {values['s21_db']:.2f}, {values['s21_peak_db']:.2f}, "
+        for (corner, point), values in figures.items():
+            saturation = (f"{values['vds_cs_v']:.3f}, {values['vdsat_cs_v']:.3f}" if "vdsat_cs_v" in values
+                          else "not read, not read")
+            print(f"{view}, {corner}, {point}, {grid[point][0]:.3f}, {grid[point][1]:.3f}, "
+                  f"{values['s21_db']:.2f}, {values['s21_peak_db']:.2f}, "
                   f"{values['s21_peak_ghz']:.2f}, {values['k_min']:.3f}, "
                   f"{values['k_min_ghz']:.2f}, {values['mu_min']:.3f}, {values['mu_min_ghz']:.2f}, "
-                  f"{values['idd_ma'] / 2:.2f}, {values['vd1p_v']:.3f}, {values['vd1n_v']:.3f}")
+                  f"{values['idd_ma'] / 2:.2f}, {values['vd1p_v']:.3f}, {values['vd1n_v']:.3f}, {saturation}")
+    for view, figures in table.items():
+        k_key = min(figures, key=lambda key: figures[key]["k_min"])
+        print(f"{view}: least k {figures[k_key]['k_min']:.3f} at {' '.join(k_key)}")
+    if cost is not None:
+        print(f"transient at ss: {cost['tran_points']:.0f} points, {cost['tran_iterations']:.0f} Newton "
+              f"iterations, {cost['fingers']} RF fingers; 2 ns step at 2 ps counted at "
+              f"{cost['step_cost_s']:.2f} s (at most {sizing.STEP_COST_MAX_S:g} s); measured "
+              f"{cost['ms_per_point']:.2f} ms a point, {cost['ms_per_point'] * sizing.STEP_POINTS / 1e3:.2f} s a step")
 
 
 def main(argv=None):
@@ -126,6 +170,11 @@ def main(argv=None):
     size_parser = commands.add_parser("size", help="choose the stage by TPE over sp runs at every corner")
     size_parser.add_argument("--trials", type=int, default=480, help="simulated trials")
     size_parser.add_argument("--seed", type=int, default=1)
+    size_parser.add_argument("--interstage", choices=("series", "shunt", "none"), default="series",
+                             help="the interstage inductor: series (attempt 2), shunt (attempt 3), none (attempt 1)")
+    size_parser.add_argument("--from", dest="start", help="a stage file to try second, after the fixed start")
+    size_parser.add_argument("--moves", type=int, default=0,
+                             help="pattern search moves from the best stage after the TPE trials")
     size_parser.add_argument("--jobs", type=int, default=cores, help="ngspice runs at once")
     size_parser.add_argument("--out", default="build/size")
     size_parser.add_argument("--design", default="designs/stage.toml", help="design file to write")
@@ -138,15 +187,24 @@ def main(argv=None):
                                  help="extracted core netlist for the extracted view")
     evaluate_parser.add_argument("--jobs", type=int, default=cores)
     evaluate_parser.add_argument("--out", default="build/evaluate")
+    evaluate_parser.add_argument("--timed", action="store_true", help="also time a transient point at ss")
+
+    inductor_parser = commands.add_parser("inductor", help="the interstage inductor model of a stage")
+    inductor_parser.add_argument("design")
+    inductor_parser.add_argument("--out", default="models/inductor.lib")
+    inductor_parser.add_argument("--temperature", type=float, default=85.0,
+                                 help="metal temperature of the written model (C); the sizing takes each corner's")
 
     arguments = parser.parse_args(argv)
     from .runner import RunFailed
     from .size import SizingError
     from .sparam import SparamError
+    from .inductor import InductorError
     from .transformer import TransformerError
     try:
-        {"build": build, "transformer": transformers, "size": size, "evaluate": evaluate}[arguments.command](arguments)
-    except (DesignError, SizingError, RunFailed, SparamError, TransformerError) as error:
+        {"build": build, "transformer": transformers, "size": size, "evaluate": evaluate,
+         "inductor": inductors}[arguments.command](arguments)
+    except (DesignError, SizingError, RunFailed, SparamError, TransformerError, InductorError) as error:
         print(f"aitch-bias: {error}", file=sys.stderr)
         return 2
     return 0

@@ -481,7 +481,7 @@ def main(argv=None):
     drop_parser.add_argument("--max-mv", type=float)
     drop_parser.add_argument("--run", help="run folder, default build/studies/source_drop/<netlist stem>")
     drop_parser.add_argument("--max-imbalance-pct", type=float,
-                             help="largest difference of the side currents, in % of their mean")
+                             help="largest difference of the side currents, in %% of their mean")
     drop_parser.add_argument("--vg1", type=float, default=VG1, help="common-source gate bias, V")
     drop_parser.add_argument("--vg2", type=float, default=VG2, help="cascode gate bias, V")
 

@@ -1,9 +1,9 @@
 """The sized stage: its design file and the netlist that the sizing simulates."""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
-from . import transformer
+from . import inductor, transformer
 from .design import KIT, CascodeCore, DesignError, _number, core_from_table, on_grid, read_design
 
 PORTS = ["gp", "gn", "vg1", "dp", "dn", "vg2", "vdd", "vss"]
@@ -26,6 +26,27 @@ class Feedback:
     capacitor_side_um: float    # cmim, square
 
 
+# INTERSTAGE INDUCTOR
+INTERSTAGE_KINDS = ("none", "series", "shunt")
+INTERSTAGE_MODEL = "interstage"   # subcircuit name of the spiral's model
+SHUNT_BLOCK_UM = 30.0             # cmim side of the shunt inductor's DC block to vss
+
+
+@dataclass(frozen=True)
+class Interstage:
+    """How the common-source drain (d1) reaches the cascode source (s2).
+
+    "none": joined, the plain stage (attempt 1); "series": a spiral from d1 to s2 on each side
+    (attempt 2); "shunt": d1 and s2 joined, and a spiral from that node to a cmim to vss on each
+    side, resonating the node (attempt 3)."""
+    kind: str
+    spiral: inductor.Spiral | None
+    damping_um: float | None = None     # rppd across each series spiral, RPPD_WIDTH_UM wide; None: none
+
+
+PLAIN = Interstage("none", None)
+
+
 @dataclass(frozen=True)
 class Stage:
     core: CascodeCore
@@ -33,11 +54,20 @@ class Stage:
     vg1_v: float
     vg2_v: float
     transformers: dict          # "input" and "output" -> transformer.Geometry
+    interstage: Interstage = PLAIN
 
-    @property
-    def top_bias(self):
-        """The highest VG1 and VG2 that the bias network may reach."""
-        return self.vg1_v + VG1_RISE_V, min(self.vg2_v + VG2_RISE_V, VG2_RANGE[1])
+    def bias_grid(self, steps=3):
+        """(name, VG1, VG2) over the range the network can reach: VG1 from its quiescent value to
+        VG1_RISE_V above, VG2 from its quiescent value to VG2_RISE_V above, `steps` points each.
+        g00 is the quiescent point. VG2 is not cut at VDD, so the grid is the wider one."""
+        if steps < 2:
+            raise ValueError(f"a bias grid needs at least 2 steps, not {steps}")
+        points = []
+        for i in range(steps):
+            for j in range(steps):
+                points.append((f"g{i}{j}", round(self.vg1_v + VG1_RISE_V * i / (steps - 1), 6),
+                               round(self.vg2_v + VG2_RISE_V * j / (steps - 1), 6)))
+        return points
 
 
 def _within(value, limits, name, where):
@@ -82,7 +112,33 @@ def stage_from_table(data, where):
     if geometries["input"].tapped != "secondary" or geometries["output"].tapped != "primary":
         raise DesignError(f"{where}: the input transformer is tapped on its secondary (VG1) and the output "
                           f"transformer on its primary (VDD)")
-    return Stage(core, feedback, vg1, vg2, geometries)
+    return Stage(core, feedback, vg1, vg2, geometries, interstage_from_table(data.get("interstage"), where))
+
+
+def interstage_from_table(table, where):
+    where = f"{where} [interstage]"
+    if not isinstance(table, dict):
+        raise DesignError(f"{where} is missing; kind = \"none\" for the plain stage")
+    kind = table.get("kind")
+    if kind not in INTERSTAGE_KINDS:
+        raise DesignError(f"{where}: 'kind' is {kind!r}; allowed: {', '.join(INTERSTAGE_KINDS)}")
+    rest = {key: value for key, value in table.items() if key not in ("kind", "damping_length_um")}
+    if kind == "none":
+        if rest or "damping_length_um" in table:
+            raise DesignError(f"{where}: the plain stage has no spiral, but "
+                              f"{sorted(rest or ['damping_length_um'])[0]!r} is given")
+        return PLAIN
+    damping = None
+    if "damping_length_um" in table:
+        if kind != "series":
+            raise DesignError(f"{where}: a damping resistor is placed across a series spiral only")
+        damping = _within(_number(table, "damping_length_um", where), RPPD_LENGTH_UM, "damping_length_um", where)
+        if not on_grid(damping):
+            raise DesignError(f"{where}: damping_length_um {damping} um is off the grid")
+    try:
+        return Interstage(kind, inductor.spiral_from_table(rest, where), damping)
+    except inductor.InductorError as error:
+        raise DesignError(str(error)) from None
 
 
 def load_stage(path):
@@ -122,18 +178,32 @@ def extracted_body(path, core):
     return lines[head + 1:end]
 
 
-def subcircuit(stage, vg1, vg2, devices="fingers", rfmode=1, name="stage", extracted=None):
+def subcircuit(stage, vg1, vg2, devices="fingers", rfmode=1, name="stage", extracted=None,
+               temperature=inductor.T_HOT):
     """The stage with ideal bias sources, for the sizing's own runs only.
 
     devices="fingers" writes one ng=1 instance a finger, as the compiler draws the core;
     "fingers_pre0" the same with the model's layout allowance removed (pre_layout=0);
     "merged" one instance a device with ng equal to its finger count; "extracted" the
-    element lines of the extracted core netlist `extracted` in place of the devices."""
+    element lines of the extracted core netlist `extracted` in place of the devices. The spiral's
+    metal is taken at `temperature` (degC), the corner's."""
     from .compiler.cascode_core import device_list
     from .compiler.netlist import finger_line, format_um
 
-    lines = [f".subckt {name} {' '.join(PORTS)}"]
+    lines = []
+    kind = stage.interstage.kind
+    if kind != "none":
+        if devices == "extracted":
+            raise DesignError("the extracted core joins d1 and s2; the extracted stage with its interstage "
+                              "inductors comes with the drawn inductor (cell cascode_stage)")
+        lines += inductor.subcircuit(INTERSTAGE_MODEL, stage.interstage.spiral, temperature).splitlines()
+    lines.append(f".subckt {name} {' '.join(PORTS)}")
     fingers = [finger for finger in device_list(stage.core) if not finger.dummy]
+    if kind == "series":
+        # The cascode sources leave d1 for s2; the spiral joins them.
+        cascode_source = {"d1p": "s2p", "d1n": "s2n"}
+        fingers = [replace(finger, source=cascode_source[finger.source]) if finger.source in cascode_source
+                   else finger for finger in fingers]
     if devices == "fingers":
         lines += [finger_line(finger, rfmode) for finger in fingers]
     elif devices == "fingers_pre0":
@@ -160,6 +230,17 @@ def subcircuit(stage, vg1, vg2, devices="fingers", rfmode=1, name="stage", extra
         for gate, drain, suffix in (("gp", "d1p", "p"), ("gn", "d1n", "n")):
             lines.append(f"xrf{suffix} {gate} fb{suffix} vss rppd w={format_um(RPPD_WIDTH_UM)} l={length}")
             lines.append(f"xcf{suffix} fb{suffix} {drain} cap_cmim w={side} l={side}")
+
+    if kind == "series":
+        lines += [f"xlsp d1p s2p vss {INTERSTAGE_MODEL}", f"xlsn d1n s2n vss {INTERSTAGE_MODEL}"]
+        if stage.interstage.damping_um is not None:
+            length = format_um(stage.interstage.damping_um)
+            lines += [f"xrdp d1p s2p vss rppd w={format_um(RPPD_WIDTH_UM)} l={length}",
+                      f"xrdn d1n s2n vss rppd w={format_um(RPPD_WIDTH_UM)} l={length}"]
+    elif kind == "shunt":
+        side = format_um(SHUNT_BLOCK_UM)
+        lines += [f"xlsp d1p shp vss {INTERSTAGE_MODEL}", f"xlsn d1n shn vss {INTERSTAGE_MODEL}",
+                  f"xcbp shp vss cap_cmim w={side} l={side}", f"xcbn shn vss cap_cmim w={side} l={side}"]
 
     lines.append(f"Vbias1 vg1 vss {vg1:.6g}")
     lines.append(f"Vbias2 vg2 vss {vg2:.6g}")
@@ -195,6 +276,12 @@ def to_toml(stage, header):
     else:
         lines += [f"resistor_length_um = {stage.feedback.resistor_length_um:g}",
                   f"capacitor_side_um = {stage.feedback.capacitor_side_um:g}"]
+    lines += ["", "[interstage]         # d1 to s2: none (joined), series spiral, or shunt spiral to a cmim",
+              f'kind = "{stage.interstage.kind}"']
+    if stage.interstage.spiral is not None:
+        lines += inductor.to_table_lines(stage.interstage.spiral)
+    if stage.interstage.damping_um is not None:
+        lines.append(f"damping_length_um = {stage.interstage.damping_um:g}     # rppd 2 um wide across each spiral")
     lines += ["", "[bias]", f"vg1_v = {stage.vg1_v:g}", f"vg2_v = {stage.vg2_v:g}"]
     for name, geometry in stage.transformers.items():
         lines += ["", f"[transformer.{name}]",

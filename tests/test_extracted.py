@@ -211,3 +211,12 @@ def test_garbled_log(log, reason):
         "idd_ma": 1.24406, "source_0_v": 0.0122087}
     with pytest.raises(extracted.ExtractedError, match=re.escape(reason)):
         extracted.read_figures(log, ["idd_ma", "source_0_v"], "run.log")
+
+
+def test_every_command_prints_its_help(capsys):
+    from aitch_bias.extracted import main
+    for command in ("wiring", "source-drop"):
+        with pytest.raises(SystemExit) as stop:
+            main([command, "--help"])
+        assert stop.value.code == 0
+        assert "usage:" in capsys.readouterr().out

@@ -18,6 +18,9 @@ length_um = 0.45
 resistor_length_um = 6
 capacitor_side_um = 10
 
+[interstage]
+kind = "none"
+
 [bias]
 vg1_v = 0.8
 vg2_v = 2.3
