@@ -3,7 +3,7 @@ Design review
 
 This is the project's own table of the findings F1 to F9 of the design review of the architecture. Each row gives the case that failed, the fix that the architecture took, and the test or run that covers the fix today or the part that will cover it. Cases found after the review are kept in their own table below it.
 
-Today only the cell cascode_core (the differential common-source and cascode pairs, without bias network) is built, with its narrow-finger twin cascode_core_1um, and both go through DRC, LVS, extraction and LEF with ``signoff``. Our own guard ring rule (``make check-guard``), mirror check (``make check-mirror``) and readings of the extracted core (``make check-core``) run on them, each with a planted fault, and a 5 ns, 24 GHz transient of the extracted core has been timed. The lumped transformer model, the sparam bench and ``aitch-bias size`` exist, and the plain stage has been sized on the schematic (the study Stage sizing, attempt 1).
+Today only the cell cascode_core (the differential common-source and cascode pairs, without bias network) is built, with its narrow-finger twin cascode_core_1um, and both go through DRC, LVS, extraction and LEF with ``signoff``. Our own guard ring rule (``make check-guard``), mirror check (``make check-mirror``) and readings of the extracted core (``make check-core``) run on them, each with a planted fault, and a 5 ns, 24 GHz transient of the extracted core has been timed. The lumped transformer and interstage inductor models, the sparam bench and ``aitch-bias size`` exist, and the stage has been sized on the schematic without and with the interstage spiral (the study Stage sizing, attempts 1 to 3).
 
 .. list-table:: Findings of the design review
    :header-rows: 1
@@ -48,7 +48,7 @@ Today only the cell cascode_core (the differential common-source and cascode pai
      - major
      - Sizing simulated one merged instance per device (ng equal to W over the finger width), while ``signoff`` simulates extracted RF devices finger by finger. In the RF model 10 µm of per-finger device has 23.4 fF of gate capacitance against 17.1 fF merged, and f_T at 1 µm fingers falls from 55 to 40 GHz.
      - The tool simulates one ng = 1 instance per finger, as the compiler draws it.
-     - Partly covered. The compiler writes one ``ng=1``, ``rfmode=1`` instance per finger in the schematic (cells/cascode_core.spice), and LVS compares it with the layout. ``aitch-bias size`` simulates the compiler's own device list in the same way (tests/test_size.py counts the instances). At the sized stage, the study Stage sizing reads the same sizes with merged instances too: S21 at tt falls from 8.33 to −6.60 dB, because a merged ng=24 instance shows 42 Ω of gate resistance against 3.84 Ω for its 24 fingers (doc/studies/stage_sizing/merged_gate.sp), so in this kit a merged search is wrong in both gate capacitance and gate resistance. The sparam comparison of ``signoff sim`` with ``--schematic`` against the extracted netlist at tt within 0.3 dB is not yet covered, since no block with the stage is drawn. The transient cost study already finds the extracted gate capacitance 24% below the schematic's, which that comparison will have to settle.
+     - Partly covered. The compiler writes one ``ng=1``, ``rfmode=1`` instance per finger in the schematic (cells/cascode_core.spice), and LVS compares it with the layout. ``aitch-bias size`` simulates the compiler's own device list in the same way (tests/test_size.py counts the instances). At the plain stage of attempt 1, the study Stage sizing reads the same sizes with merged instances too: S21 at tt falls from 8.33 to −6.60 dB, because a merged ng=24 instance shows 42 Ω of gate resistance against 3.84 Ω for its 24 fingers (doc/studies/stage_sizing/merged_gate.sp), so in this kit a merged search is wrong in both gate capacitance and gate resistance. The sparam comparison of ``signoff sim`` with ``--schematic`` against the extracted netlist at tt within 0.3 dB is not yet covered, since no block with the stage is drawn. The transient cost study already finds the extracted gate capacitance 24% below the schematic's, which that comparison will have to settle.
    * - F8
      - major
      - Doubling the length of Mb1 moves VG1 by only 15 to 34 mV, inside the 50 mV of the bias-curve row. The half-width cascode fault was aimed at S21, which may fail at ss anyway, so neither fault could show a catch.
@@ -116,7 +116,7 @@ Faults found while building, kept here with the run that showed them.
    * - W1
      - The extracted netlist that ``signoff`` simulates gives the common-source gates about a quarter less capacitance than the schematic. Magic writes every device with pre_layout=0, which drops the model's allowance for layout capacitance, and the RC extraction puts back only the gate wiring. The extracted stage may then show more S21 and a higher f_T than the silicon, the opposite of what F7 guards against.
      - doc/studies/transient_cost/gate_capacitance.sh (the transient cost study) gives 32.5 fF at gp on the schematic, 25.3 fF on the extracted netlist and 23.7 fF on the schematic with pre_layout=0. On the first drawing (commit 6afebb7) the same deck found the allowance replaced at the drains (29.8 fF schematic, 29.1 fF extracted). On the mirrored drawing (W2) it does not: 19.1 fF extracted against 29.8 fF, and the small-signal gain of the transient cost bench peaks at 29.25 GHz extracted against 23.5 GHz on the schematic (``make study-transient``). The review of the mirrored drawing found the same on the sized stage (M1).
-     - Open. The sparam comparison of F7 must run both ways, and sizing must judge S21 on the schematic with pre_layout=1 as well as on the extracted netlist, taking the lower. The output match must also hold with the lower drain capacitance of the drawn core.
+     - Open in part. ``aitch-bias size`` now judges every candidate with pre_layout=1 and pre_layout=0 and takes the lower S21, with k held in both (D1 below); pre_layout=0 stands in for the extracted netlist, which a stage with spirals does not have until cascode_stage is drawn. The sparam comparison of F7 must still run both ways on the extracted block.
    * - W2
      - The halves of the first drawing of cascode_core were not mirror images. Only dp ran beside the grounded shield strap, the d1p lines were 1.8 µm longer than the d1n lines, and the extraction gave dp 14.52 fF of wiring against 11.61 fF for dn. At 24 GHz unequal halves turn differential drive into common mode and unbalance the transformers.
      - The compiler draws side p and mirrors it about the centre line for every pair and every route, with side p left of the line and side n right of it (doc/cascode_core.md, Layout). This gives up the common centroid of the two sides of each RF pair, which the architecture's Array compiler section asks for, because one row cannot be both mirrored net by net and common-centroid without a crossover. ``make check-mirror`` (aitch_bias/checks/mirror.py) compares every layer and every pair of nets, and ``make check-core`` holds the extracted wiring of dp and dn within 0.5 fF and of d1p and d1n, gp and gn within 0.3 fF.
@@ -133,7 +133,7 @@ Faults found while building, kept here with the run that showed them.
 Review of the mirrored drawing
 ------------------------------
 
-Drawing the two sides as mirror images (W2) changed the Array compiler section of the architecture, so the change was reviewed once by a reviewer who had not worked on it, with the architecture, the design review and the compiler's source. The reviewer compiled the core of the sized stage, extracted it and ran it in the sparam bench. The rows below give each finding with the figures of our own committed runs; the reviewer's own decks were not kept. stage_core, the core with the devices of the sized stage, was added to the signed-off cells as a result.
+Drawing the two sides as mirror images (W2) changed the Array compiler section of the architecture, so the change was reviewed once by a reviewer who had not worked on it, with the architecture, the design review and the compiler's source. The reviewer compiled the core of the sized stage, extracted it and ran it in the sparam bench. The rows below give each finding with the figures of our own committed runs; the reviewer's own decks were not kept. stage_core, the core with the devices of the sized stage, was added to the signed-off cells as a result. At that time the sized stage was the plain stage of attempt 1 (72 µm a side in 3 µm fingers), and the figures of the rows below are of it; stage_core now follows the stage of attempt 2, whose figures doc/cascode_core.md gives.
 
 .. list-table:: Findings of the review of the mirrored drawing
    :header-rows: 1
@@ -148,7 +148,7 @@ Drawing the two sides as mirror images (W2) changed the Array compiler section o
      - critical
      - The schematic's layout allowance (pre_layout=1) no longer matches the drawn drains, so the sizing tunes the output to a capacitance the layout does not have. On cascode_core dp shows 29.8 fF in the schematic and 19.1 fF extracted (gate_capacitance.sh). On the sized stage, ``aitch-bias evaluate designs/stage.toml --views fingers,prelayout0,extracted`` (after ``make check-core`` has extracted stage_core) gives S21 at 24 GHz of 8.33, 5.24 and 10.90 dB at tt, ss and ff on the schematic and 7.48, 4.28 and 10.09 dB on the extracted stage_core, whose gain peaks at 28.0 GHz instead of 23.25 GHz. Taking the lower of the two (W1) cannot retune a detuned match.
      - Size on the drawn core. The sizing judges its best candidates on their extracted core (``signoff extract`` of stage_core takes about 4 s) or on per-finger wiring read from compiled cores, and keeps the schematic as a second estimate.
-     - Open. The extracted view of ``aitch-bias evaluate`` is built; the sizing with the interstage inductor (attempt 2) must use it, and the F7 comparison must run on the stage it chooses.
+     - Open in part. The extracted core joins d1 and s2, so the extracted view cannot hold the spirals; attempt 2 was sized with and without the layout allowance instead (D1), and its extracted view comes with cascode_stage. The figures of this row are of the plain stage of attempt 1, the sized stage when the review ran.
    * - M2
      - critical
      - The straps and via arrays are drawn to the layout rules, not to the current density limits of the SG13G2 Process Specification, section 2.15 (0.4 mA a Via1 or Via2). At 3 µm fingers each common-source drain column of stage_core has a single Via1 (its cascode node strap is 0.6 µm tall), which at the sized bias carries two fingers' current, about 1.4 mA (the source-drop reading of stage_core gives 33.78 mA for both sides, 24 fingers a side). The cascode columns have two Via1 each, about 0.38 mA a via at the sized bias and 0.6 mA at VG1 = 1.3 V (56.39 mA), by calculation from the same readings.
@@ -173,7 +173,7 @@ Drawing the two sides as mirror images (W2) changed the Array compiler section o
      - major
      - The path from the common-source drains to the cascode sources adds resistance in series with the interstage inductor (a single Via1 a drain column, and a single Via2 at each end of each cascode node line), which lowers the inductor's effective Q below the 15 that the feasibility figure assumed.
      - Cascode node lines 1 µm wide with two Via2 across at each end (built). The drain column vias follow M2. The connection resistance is counted inside the Q ceiling when Ls is sized.
-     - Partly mended. Open for the interstage inductor model and its check.
+     - Partly mended. The spiral model holds its own TopVia2 arrays inside the Q ceiling (D4); the via stack between the core and the spiral is not in the model (D7) and will be in the extraction of cascode_stage.
    * - M7
      - major
      - The architecture asks for the Mb1 pair in ABBA and for equal gp and gn wiring in every differential block. Mb1's gates carry RF from gp and gn through Cc, so an ABBA Mb1 row cannot give them mirror-image wiring, while common centroid gains little there because the two devices share drain and source.
@@ -198,3 +198,120 @@ The reviewer found these sound:
 - The least Rollett k of the extracted stage stays at 2.85 or more at every corner (the run of M1).
 - Mirrored halves let the interstage inductors, RF and CF and the transformer ends be placed for each side without crossovers.
 
+
+Review of the interstage inductor change
+----------------------------------------
+
+The architecture added the series inductor between each common-source drain and its cascode source after a review of the gain-optimal stage with the inductor (the design review of the architecture, section Review of the interstage inductor change). These are its four findings, with what covers each in the project today.
+
+.. list-table:: Findings of the review of the interstage inductor change
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix in the plan
+     - Test or run that covers it
+   * - L1
+     - critical
+     - The gain-optimal stage with Ls holds the lv drain at 0.52 V. At ss its P1dB is about 0 dBm at the quiescent bias, and raising VG1 to 1.3 V drops S21 from 12.6 to 6.0 dB, so the adaptive rise takes gain away. ``sp``-only sizing cannot see it.
+     - Large-signal runs on the best candidates of the sizing: P1dB of at least 5 dBm at a fixed bias at each corner, and gain that does not fall as VG1 rises.
+     - Open. ``aitch-bias size`` holds the quiescent V_DS of the common-source device at least 0.1 V above its V_DSsat at every corner and prints the V_DS and the current a side of every candidate it keeps (the study Stage sizing). The large-signal check is not built (project:tool:size_large_signal in signoff/pending). The sized stage shows the same fall of gain with VG1 (D2 below).
+   * - L2
+     - critical
+     - With Ls the cascode no longer holds the common-source drain, which peaks at 1.69 V at −6 dBm and 1.89 V at −4 dBm per half at tt, and the ff transient stops with "timestep too small" at d1.
+     - Peak lv V_DS of at most 1.5 V up to 2 dB past P1dB at every corner, as a sizing condition; tested convergence options in the power bench, where an abort is a failure.
+     - Open. The sizing holds the quiescent drain at 1.5 V or less; the peak is the large-signal check's. The review of the sized stage (below) found the peak within 1.5 V on the stage of the first search, and a run that stops at +3 dBm (D11).
+   * - L3
+     - critical
+     - Stability rests on VG2 staying low. At VG2 = 2.43 V instead of 2.23 V the least k falls from 1.93 to 0.60 at tt and from 1.04 to 0.09 at ff.
+     - Least k of 1.2 at every corner over the reachable bias range, damped by RF/CF or a resistor, not by an lv device near triode.
+     - Mended in the sizing, on the schematic. ``aitch-bias size`` holds k ≥ 1.2 from 1 to 50 GHz at tt, ss and ff on a 3 by 3 grid (VG1 from its quiescent value to 0.5 V above, VG2 to 0.25 V above, not cut at VDD), with and without the layout allowance (D1), and offers RF/CF and an rppd across each spiral as damping. tests/test_size.py refuses k = 1.19 and accepts 1.21 at one corner in both orders of the keys and in either view. The least k of the sized stage lies at a grid point where the lv device is in saturation (the study Stage sizing). The rows k_min_high and the sparam run along the fitted curve remain.
+   * - L4
+     - major
+     - The Ls optimum has 18 + 47 fingers a half, 3.1 to 3.3 ms a time point as a half circuit; a staircase of 90 to 270 ns would take 39 to 116 minutes.
+     - Held in part: each step is a short transient, the sizing bounds the finger count by the measured cost a point, and the power run's measured length and cost enter the run budget.
+     - Held in part. The sizing runs a 400 ps transient of every candidate (benches/transient_point.sp) and refuses a stage whose 2 ns step at 2 ps counts above 15 s on one core: 1000 points at the run's Newton iterations a point, each priced at 30.2 µs an RF finger, the median of twelve whole 2 ns steps timed by doc/studies/stage_sizing/step_cost.py. The count does not depend on the load of the machine, on which repeats of one timed run spread by up to 30%. The measured time is reported beside it. The sized stage counts 14.08 s, but timed as a whole 2 ns step in a second run of the same script an hour later it took 15.61 to 17.90 s, when the machine priced a finger and iteration at 38.0 µs; so the bound holds as counted and is missed as timed in that run (the study Stage sizing, Cost of a transient point). The cost under drive and of the extracted netlist enter with the power bench (D9).
+
+Review of the sized stage with its interstage inductor
+------------------------------------------------------
+
+The damping resistor across each spiral, which the sizing may place, is not in the architecture's stage, so the sized stage was reviewed once by a reviewer who had not worked on it, with the architecture, both design reviews and the sizing's source. The reviewer read the stage of the first search (doc/studies/stage_sizing/attempt2_first_search.toml: judged with the layout allowance only, the spiral's metal at 85 °C at every corner and one TopVia2 at each end of the underpass), ran ``aitch-bias evaluate`` and ``aitch-bias inductor`` on it, and about a hundred decks of its own: sp runs with one change each, a power sweep of the transient point deck ramped and run for 3 ns, and a common-mode kick of 1 mV for 10 ps in series with VG1. The reviewer's decks were not kept; the figures below are the reviewer's, and the rows say which of them our own committed runs repeat. The sizing was changed for D1, D4 and D5 and run again; that second search chose the stage of the study Stage sizing.
+
+.. list-table:: Findings of the review of the sized stage
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - D1
+     - critical
+     - The sizing judged the schematic with the kit's layout allowance (pre_layout=1) only. The stage of the first search reads 10.06 dB at ss with it and 6.44 dB without it, with its gain peak moved from 23.75 to 28.25 GHz, and k at ff falls from 1.467 to 0.832 at VG2 = 2.73 V without it (``aitch-bias evaluate doc/studies/stage_sizing/attempt2_first_search.toml --views fingers,prelayout0`` as it stood, repeated by us). The drawn core lies nearer the view without the allowance (W1, M1).
+     - Judge every candidate in both views: k ≥ 1.2 in each, and S21 the lower of the two.
+     - Mended in the sizing. ``aitch-bias size`` simulates each candidate with pre_layout=1 and pre_layout=0 (SEARCH_VIEWS), and tests/test_size.py holds S21 to the lower view and k to either. The extracted view of a stage with spirals waits for the drawn inductor (cascode_stage).
+   * - D2
+     - critical
+     - P1dB at the quiescent bias is 1.94 dBm at ss and 3.79 dBm at tt (5.8 dBm at ff), and S21 at tt falls from 13.11 dB at VG1 = 1.0 V to 5.78 dB at 1.25 V and −3.49 dB at 1.5 V. The lv drain sits at 0.69 to 0.77 V, so at VG1 = 1.25 V the device is in triode (V_DS 0.388 V, V_DSsat 0.533 V at tt). The high k in the upper rows of the grid comes from that triode device.
+     - The large-signal check of the sizing (P1dB at a fixed bias, gain that does not fall with VG1) before a block is drawn; headroom for V_GS2.
+     - Open, with L1 (project:tool:size_large_signal). The least k of the sized stage lies at a point where the lv device is saturated (g02 at every corner, V_DS 0.41 to 0.44 V above V_DSsat), so the k condition does not rest on the triode points (the study Stage sizing). The fall of S21 with VG1 is repeated on the sized stage by our own ``make study-stage``: at tt 9.31 dB at VG1 = 1.0 V, 3.56 dB at 1.25 V and −3.42 dB at 1.5 V.
+   * - D3
+     - critical
+     - The common mode is stable only with an ideal VG2. With 100 pH between the VG2 source and the cascode gates the stage of the first search oscillates at 17.2 GHz at ff after a 1 mV kick, and with 50 pH the late-to-early ratio of the kick at d1 is 0.163 at ff and 0.102 at tt, against 0.1.
+     - Define the VG1 and VG2 feeds with the core (an on-core MIM bypass at each cascode gate rail and a damping series resistor) and judge the common mode in sizing or on the stage.
+     - Open. Not repeated by our own runs. The kick bench (rows cm_kick, twin_cm_kick) and the drawn stage must carry it.
+   * - D4
+     - critical
+     - A landing as wide as the 2.4 µm line holds one TopVia2 at each end of the underpass, which carries 10.1 to 12.8 mA a side at the quiescent bias and up to 20.2 mA at VG1 = 1.25 V, against 10 mA a via (SG13G2 Process Specification, section 2.15). A spiral with enough vias has less resistance (Q 10.25 instead of 6.27), and the stage of the first search is then unstable at ff with the metal cold.
+     - Land the underpass on a 2 by 2 TopVia2 array at least, write that array into the model, and size again.
+     - Mended in the model and sized again. The landing is never narrower than 3.86 µm (four TopVia2, 40 mA), tests/test_inductor.py holds it. The current density check of the drawn spiral is the generator's.
+   * - D5
+     - major
+     - The model takes the metal at 85 °C at every corner, which is its lossiest and so the best case for k. With the metal at −40 °C at ff the least k of the stage of the first search falls to 1.18, and with the lowest sheet resistance and via resistance of the process specification to 0.935. The vias sat under the skin-effect ladder.
+     - Take the spiral at each corner's temperature and keep the vias flat with frequency; corner the sheet resistance.
+     - Mended in part. The sizing writes the spiral at the corner's temperature (−40, 27 and 85 °C at ff, tt and ss) with the vias outside the ladder, and tests/test_size.py holds the temperature in each corner's netlist. The sheet resistance is the target figure at every corner; its spread is not modelled.
+   * - D6
+     - major
+     - k rests on a perfect AC ground at the cascode gates. 40 pH from vg2 to each side's gates gives k 0.929 at ff at the quiescent bias, and 4 Ω of rail lowers S21 at ss by 1.3 dB. By calculation the drawn vg2 line of stage_core carries about 2.4 Ω and 13 pH a side.
+     - A wide vg2 rail with a bypass on each side, and the rail's R and L in the sized netlist.
+     - Open, for the drawn stage (cascode_stage): an sp sweep of rail inductance on the extracted stage, holding k ≥ 1.2 at twice the drawn value.
+   * - D7
+     - major
+     - The 2 dB of S21 margin at ss of the first search is used up by any one loss the model leaves out: transformers at Q 10 give 8.44 dB, TopVia2 at their highest 8.88 dB, 4 Ω of cascode rail 8.72 dB. By calculation the via stack from the cascode node up to the spiral adds about 1 Ω a terminal (M6).
+     - Put the connection stack into the model and hold a stated margin with pessimistic passives.
+     - Open. The connection stack is not modelled; the extraction of cascode_stage will carry it.
+   * - D8
+     - major
+     - The quiescent VG2 of 2.48 V sits 20 mV below VDD, so VG2 cannot rise under drive, and at the ff crossing with VDD at 2.375 V the saturation margin falls to 0.055 V.
+     - Cap VG2_q below the lowest VDD with room, or size at the crossings too.
+     - Open. The sizing's VG2 grid goes above VDD, which is the stricter case for k; the crossings study and the bias fit must hold VG2 and the margin.
+   * - D9
+     - minor
+     - The transient point is counted at −20 dBm. Near P1dB a point takes 3.42 to 3.65 Newton iterations against 3.00, and a 2 ns step would count 12.7 to 13.5 s against 11.14 s.
+     - Count the point at the top drive of the staircase.
+     - Open, with the power bench's run budget (L4).
+   * - D10
+     - minor
+     - The damping rppd of the first search (2 by 39.5 µm, 5.14 kΩ) sits at the top of its range and does little: without it k at ff moves from 1.467 to 1.277, the damping comes from the spiral's own loss.
+     - Record where the damping comes from.
+     - Recorded. The stage of the second search places a shorter rppd (2 by 11.5 µm, 1521 Ω typical) across a one-turn spiral of 150 pH; what it adds to k against no resistor was not run.
+   * - D11
+     - minor
+     - At +3 dBm available input the ramped transient stops with "timestep too small" at tt and ff, and at ff the lv drain reaches 2.00 V at +1 dBm.
+     - Tested convergence options in the power runner, where an abort is a failure.
+     - Open, with the large-signal checks.
+   * - D12
+     - minor
+     - The least μ of every run is at 1 GHz, where the transformers set it, so the 1.030 in the design file says nothing of the stage.
+     - Report the least μ inside the band as well.
+     - Open.
+   * - D13
+     - minor
+     - doc/inductor_model.md had a placeholder for the sized spiral and called the 85 °C model the worst case without saying for what.
+     - Fill it in and state the case.
+     - Mended.
+
+The reviewer found these sound: the bias grid is the stricter case for k (k at ff falls steadily with VG2 and rises with VG1 above the quiescent point), the damping rppd can be drawn and its corners move k by 0.02 or less, a 5% mismatch of L between the spirals moves k little, the lv drain peaks at 1.15 to 1.44 V up to 2 dB past P1dB at a fixed bias, the turns and the underpass carry the current (38 and 36 mA at 2.4 µm against 26 mA at the top of the grid, by calculation), and the closed forms agree within 0.2%.

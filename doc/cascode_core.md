@@ -11,7 +11,7 @@ Every finger is its own `ng=1`, `rfmode=1` instance in the schematic (cells/casc
 
 A second cell, cascode_core_1um (designs/cascode_core_1um.toml), draws the same circuit at 8 µm a side in 1 µm fingers. It keeps the narrow-finger path of the compiler under sign-off, since fingers that narrow cannot hold the straps over the active and the straps run on above it.
 
-A third cell, stage_core (designs/stage_core.toml), draws the core with the devices of the sized stage, which it reads from designs/stage.toml: 72 µm a side in 24 fingers of 3 µm for the common-source pair and 132 µm a side in 44 fingers for the cascode. It puts the compiler's straps, vias and pins under the current of the stage that the blocks will carry, and it goes through the same sign-off and checks as the other two.
+A third cell, stage_core (designs/stage_core.toml), draws the core with the devices of the sized stage, which it reads from designs/stage.toml: 64 µm a side in 32 fingers of 2 µm for the common-source pair and 88 µm a side in 44 fingers for the cascode (attempt 2 of the study Stage sizing). The core of the plain stage of attempt 1 (72 µm in 24 fingers of 3 µm under 132 µm in 44 fingers) was drawn before it; its figures are kept below where they were read. It puts the compiler's straps, vias and pins under the current of the stage that the blocks will carry, and it goes through the same sign-off and checks as the other two.
 
 ## Ports
 
@@ -28,7 +28,7 @@ The cascode nodes d1p and d1n carry text labels on their Metal3 lines, so that b
 
 The two halves are mirror images about the vertical centre line of the cell. Every finger of side p lies left of the line and every finger of side n right of it, and the compiler draws only side p and mirrors it, renaming each net of side p to its partner (gp to gn, d1p to d1n, dp to dn). The nets that both sides share (vss, vg2 and the shield) are drawn across the line. gp and gn, d1p and d1n, dp and dn therefore carry the same shapes on every layer, which `make check-mirror` confirms on both cells.
 
-The two sides do not share a centroid. The centroids of side p and side n lie half a row apart (2.72 µm in the common-source row of cascode_core and 7.18 µm in its cascode row, 16.32 and 37.06 µm in stage_core, as `aitch-bias build` prints them), so a linear gradient across the cell appears as a mismatch between the halves. We take this in exchange for identical wiring: at 24 GHz an unequal load on the halves turns differential drive into common mode, and a pair cannot be both mirrored net by net and common-centroid in one row without a crossover that breaks the mirror itself. How the Mb1 pair of the bias network is drawn is left to the bias network: its gates carry RF from gp and gn through Cc, so the same argument may apply to it (design review, M7).
+The two sides do not share a centroid. The centroids of side p and side n lie half a row apart (2.72 µm in the common-source row of cascode_core and 7.18 µm in its cascode row, 21.76 and 37.06 µm in stage_core, as `aitch-bias build` prints them), so a linear gradient across the cell appears as a mismatch between the halves. We take this in exchange for identical wiring: at 24 GHz an unequal load on the halves turns differential drive into common mode, and a pair cannot be both mirrored net by net and common-centroid in one row without a crossover that breaks the mirror itself. How the Mb1 pair of the bias network is drawn is left to the bias network: its gates carry RF from gp and gn through Cc, so the same argument may apply to it (design review, M7).
 
 - Each pair is one row with a dummy finger at each end on its own island of Activ, every terminal on vss. LVS drops the dummies, and the schematic leaves them out.
 - In the common-source row the two halves share the source column on the centre line, and the diffusion runs without a break. The sources (vss) take the outer and every second column, and the cascode nodes the columns between, each shared by two fingers. The source columns are wide, with two columns of contacts under two columns of Via1, to lower the resistance of the node that carries the current of two fingers. The gates of each side are contacted in a poly bar below the row, under a Metal1 rail and a Metal2 strap joined to it by Via1 along its whole length, and the rails end short of the centre line. The input line meets the middle of the strap.
@@ -55,27 +55,27 @@ python3 -m aitch_bias.extracted source-drop cells/CELL.spice --cell CELL --vg1 V
 
 | figure | cascode_core | cascode_core_1um | stage_core | run |
 |---|---|---|---|---|
-| area | 247.5 µm² (18.92 by 13.08 µm) | 241.2 µm² (32.20 by 7.49 µm) | 871.8 µm² | `signoff run`, CELL.area_um2, and the LEF |
-| wiring capacitance, all nets | 38.58 fF | 56.26 fF | 171.42 fF | wiring, total_wiring_ff, equal to the pex figure of `signoff run` |
+| area | 247.5 µm² (18.92 by 13.08 µm) | 241.2 µm² (32.20 by 7.49 µm) | 714.4 µm² (78.68 by 9.08 µm) | `signoff run`, CELL.area_um2, and the LEF |
+| wiring capacitance, all nets | 38.58 fF | 56.26 fF | 179.99 fF | wiring, total_wiring_ff, equal to the pex figure of `signoff run` |
 
 ### Wiring capacitance of the halves
 
 Each figure is the sum of the extracted capacitors between the net and every other net.
 
-| net | cascode_core, first drawing (fF) | cascode_core, now (fF) | cascode_core_1um, first drawing (fF) | cascode_core_1um, now (fF) | stage_core, now (fF) |
-|---|---|---|---|---|---|
-| dp | 14.52 | 7.14 | 25.77 | 8.30 | 26.10 |
-| dn | 11.61 | 7.14 | 20.38 | 8.30 | 26.10 |
-| d1p | 15.27 | 10.22 | 21.04 | 14.47 | 43.95 |
-| d1n | 15.53 | 10.22 | 24.93 | 14.47 | 43.95 |
-| gp | 2.15 | 1.76 | 3.86 | 3.53 | 10.46 |
-| gn | 2.07 | 1.76 | 3.72 | 3.53 | 10.46 |
+| net | cascode_core, first drawing (fF) | cascode_core, now (fF) | cascode_core_1um, first drawing (fF) | cascode_core_1um, now (fF) | stage_core of attempt 1 (fF) | stage_core, now (fF) |
+|---|---|---|---|---|---|---|
+| dp | 14.52 | 7.14 | 25.77 | 8.30 | 26.10 | 23.13 |
+| dn | 11.61 | 7.14 | 20.38 | 8.30 | 26.10 | 23.13 |
+| d1p | 15.27 | 10.22 | 21.04 | 14.47 | 43.95 | 46.12 |
+| d1n | 15.53 | 10.22 | 24.93 | 14.47 | 43.95 | 46.12 |
+| gp | 2.15 | 1.76 | 3.86 | 3.53 | 10.46 | 15.61 |
+| gn | 2.07 | 1.76 | 3.72 | 3.53 | 10.46 | 15.61 |
 
 The partners now agree to the last printed digit (limits 0.5 fF for dp and dn, 0.3 fF for the others). The drain wiring fell by half, because the shield no longer runs beside one drain only and the drains no longer run side by side over the whole row. The coupling between dp and dn is 1.11 fF in cascode_core (6.77 fF on the first drawing), and between d1p and d1n 0.68 fF.
 
 ### Source drop and quiescent current
 
-Each drain is fed from 2.5 V through 15.08 Ω (its half of the output winding of the transient cost bench), tt at 27 °C. The drop is the voltage of each common-source source terminal of the extracted netlist over the vss pin. The bias of the transient cost study is VG1 = 0.9 V and VG2 = 2.3 V, where the 4 mV limit applies. The sized stage sits at 1.0 V and 2.47 V (designs/stage.toml), and 1.3 V with 2.5 V stands for the top of the bias range.
+Each drain is fed from 2.5 V through 15.08 Ω (its half of the output winding of the transient cost bench), tt at 27 °C. The drop is the voltage of each common-source source terminal of the extracted netlist over the vss pin. The bias of the transient cost study is VG1 = 0.9 V and VG2 = 2.3 V, where the 4 mV limit applies. The sized stage sits at 1.0 V and 2.49 V (designs/stage.toml; 2.47 V for attempt 1), and 1.3 V with 2.5 V stands for the top of the bias range.
 
 | cell | drawing | VG1, VG2 (V) | source drop (mV) | current, extracted (mA) | current, schematic (mA) | shortfall |
 |---|---|---|---|---|---|---|
@@ -85,15 +85,18 @@ Each drain is fed from 2.5 V through 15.08 Ω (its half of the output winding of
 | cascode_core | now | 1.3, 2.5 | 3.91 to 6.76 | 13.48 | 13.97 | 3.5% |
 | cascode_core_1um | first | 0.9, 2.3 | up to 13.68 | 2.264 | 2.409 | 6.0% |
 | cascode_core_1um | now | 0.9, 2.3 | 1.02 to 1.74 | 2.385 | 2.409 | 1.0% |
-| stage_core | first mirrored | 0.9, 2.3 | up to 24.29 | 22.06 | 24.33 | 9.3% |
-| stage_core | first mirrored | 1.0, 2.47 | up to 34.31 | 31.16 | 34.80 | 10.5% |
-| stage_core | now | 0.9, 2.3 | 3.71 to 4.86 | 23.73 | 24.33 | 2.5% |
-| stage_core | now | 1.0, 2.47 | 5.29 to 6.92 | 33.78 | 34.80 | 2.9% |
-| stage_core | now | 1.3, 2.5 | 8.84 to 11.55 | 56.39 | 59.65 | 5.5% |
+| stage_core of attempt 1 | first mirrored | 0.9, 2.3 | up to 24.29 | 22.06 | 24.33 | 9.3% |
+| stage_core of attempt 1 | first mirrored | 1.0, 2.47 | up to 34.31 | 31.16 | 34.80 | 10.5% |
+| stage_core of attempt 1 | now | 0.9, 2.3 | 3.71 to 4.86 | 23.73 | 24.33 | 2.5% |
+| stage_core of attempt 1 | now | 1.0, 2.47 | 5.29 to 6.92 | 33.78 | 34.80 | 2.9% |
+| stage_core of attempt 1 | now | 1.3, 2.5 | 8.84 to 11.55 | 56.39 | 59.65 | 5.5% |
+| stage_core | now | 0.9, 2.3 | 3.58 to 5.15 | 19.61 | 20.09 | 2.4% |
+| stage_core | now | 1.0, 2.49 | 5.11 to 7.35 | 27.98 | 28.78 | 2.8% |
+| stage_core | now | 1.3, 2.5 | 7.79 to 11.23 | 42.70 | 44.72 | 4.5% |
 
 The two sides of every cell now draw the same current to within 0.001% (side_imbalance_pct). On the first mirrored drawing the vss pins sat at both cell edges, the extraction anchored the port at one of them, and the sides of stage_core differed by 1.8% at 0.9 V. The wide source columns, the larger share of the strap height, the Metal3 stack and the single pin on the centre line each took part of the drop. With the source strap narrowed to a quarter of the height again (tests/faults/source_strap_narrow.patch applied to a copy, then `make check-core`), cascode_core reads 5.67 mV, and the planted fault of that name must fail the check.
 
-stage_core meets neither 4 mV at 0.9 V nor at its own bias. Most of its drop lies in each source column (the contacts, Via1 and Via2 under about 1.4 mA a column at 1.0 V), not along the strap, since the drop varies by only 1.2 mV across the row. `make check-core` prints it without holding it (design review, M4).
+stage_core meets neither 4 mV at 0.9 V nor at its own bias, in either sizing. Most of its drop lies in each source column (the contacts, Via1 and Via2 under about 1.4 mA a column at 1.0 V in attempt 1, 0.9 mA in attempt 2), not along the strap, since the drop varies by only 1.2 to 1.6 mV across the row. `make check-core` prints it without holding it (design review, M4).
 
 ## Known limits
 

@@ -26,4 +26,4 @@ A geometry is refused, with the range in the message, when a width or space brea
 
 - No field solver is installed, so none of these figures has been compared with a field solution or a measurement.
 - The model is the same at every corner. Its resistance is the 85 °C value and its capacitances are typical.
-- The ceilings decide most of the loss: in the sized output transformer both windings are clamped from a metal Q of 40 and 31 to 15. The least insertion loss the model claims up to 30 GHz is 0.73 dB for the sized input transformer and 0.81 dB for the output one (`aitch-bias transformer designs/stage.toml --out build/models/transformer.lib --loss`), above the 0.6 dB of the best published on-chip transformer ("Analysis, Design, Modeling, and Characterization of Low-Loss Scalable On-Chip Transformers", Tiemeijer et al.). Two windings at both ceilings would show 0.72 dB (tests/test_transformer_loss.py). Above 30 GHz the clamp no longer holds Q at 15, and the sized input transformer shows 0.59 dB at 50 GHz (the same command).
+- The ceilings decide most of the loss: in the sized input transformer the windings are clamped from a metal Q of 51.0 and 18.7 to 15, and in the output transformer from 17.6 and 17.9. The least insertion loss the model claims up to 30 GHz is 0.62 dB for the sized input transformer and 0.79 dB for the output one (`aitch-bias transformer designs/stage.toml --out build/models/transformer.lib --loss`), above the 0.6 dB of the best published on-chip transformer ("Analysis, Design, Modeling, and Characterization of Low-Loss Scalable On-Chip Transformers", Tiemeijer et al.). Two windings at both ceilings would show 0.72 dB at 24 GHz (tests/test_transformer_loss.py); the sized input transformer's least loss lies at 30 GHz, not at 24 GHz, where it is 0.649 dB. Above 30 GHz the clamp no longer holds Q at 15, and the sized input transformer shows 0.596 dB at 43 GHz (the same command).
