@@ -83,7 +83,7 @@ The pattern search moves each numeric value of the stage (20 of them: devices, f
 | TPE command | `aitch-bias size --interstage series --trials 480 --seed 1 --from doc/studies/stage_sizing/attempt1_plain.toml` |
 | TPE trials | 511 asked, 480 simulated, 31 refused, 0 failed; 35 kept on the whole grid and 425 at the grid ends |
 | best S21 at ss after 100, 200, 300, 400, 480 simulated trials | 2.33, 2.96, 3.96, 4.65, 5.09 dB |
-| TPE cost | 7794 ngspice runs in 3060 s on 8 workers, one thread a run, with nothing else on the machine for most of it |
+| TPE cost | 7794 ngspice runs in 3060 s on 8 workers, one thread a run, while unit tests and other runs of up to 2 more workers shared the machine for part of it |
 | pattern command | `aitch-bias size --interstage series --trials 2 --seed 1 --from doc/studies/stage_sizing/attempt2_tpe.toml --moves 10` |
 | pattern moves | 10, each of 8 steps of one value (the input outer diameter, the spiral's outer diameter, and then the transformer widths): S21 at ss from 5.09 to 5.50, 5.84, 5.99, 6.09, 6.15, 6.20, 6.24, 6.35, 6.42 and 6.45 dB; 220 neighbours, 8 refused, 0 failed |
 | pattern cost | 3958 ngspice runs in 2093 s on 8 workers, while the search of attempt 3 ran on 3 more |
