@@ -13,8 +13,8 @@ TV2_A = 0.90                         # um, TopVia2 width, Layout Rules TV2.a
 TV2_B = 1.06                         # um, min. TopVia2 space, Layout Rules TV2.b
 TV2_ENCLOSURE = 0.50                 # um, TopMetal1 and TopMetal2 enclosure, Layout Rules TV2.c, TV2.d
 LANDING_VIAS_ACROSS = 2              # least TopVia2 array across the underpass landing
-TM2_A_UM = 2.00                      # um, Layout Rules TM2.a
-TM2_B_UM = 2.00                      # um, Layout Rules TM2.b
+TM2_A_UM = round(transformer.TM2_A * 1e6, 3)     # um, Layout Rules TM2.a
+TM2_B_UM = round(transformer.TM2_B * 1e6, 3)     # um, Layout Rules TM2.b
 
 # Lateral permittivity between neighbouring turns: the oxide of the stack, as in the transformer
 OXIDE_PERMITTIVITY = transformer.OXIDE_PERMITTIVITY
@@ -56,13 +56,10 @@ def describe(spiral):
 
 # TABLE READING
 def _number(table, key, where):
-    if key not in table:
-        raise InductorError(f"{where}: '{key}' is missing; allowed a number above 0")
-    value = table[key]
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
-            or value <= 0:
-        raise InductorError(f"{where}: '{key}' is {value!r}; allowed a number above 0")
-    return float(value)
+    try:
+        return transformer._number(table, key, where)
+    except transformer.TransformerError as error:
+        raise InductorError(str(error)) from None
 
 
 def spiral_from_table(table, where):
