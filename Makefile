@@ -12,9 +12,9 @@ GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 LEFS := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all views models check-models test size size-shunt size-smoke study-stage check check-guard check-mirror check-core study-transient clean
+.PHONY: all views models test size size-shunt size-smoke study-stage check check-guard check-mirror check-core study-transient clean
 
-MODELS := build/models/transformer.lib build/models/inductor.lib
+MODELS := build/models/transformer.spice build/models/inductor.spice
 
 all: $(GDS) $(NETLISTS) $(LEFS) $(MODELS)
 
@@ -24,10 +24,10 @@ build/gds/%.gds build/cells/%.spice build/lef/%.lef &: designs/%.toml $(SOURCES)
 # stage_core takes its sizes from the sized stage.
 build/gds/stage_core.gds build/cells/stage_core.spice build/lef/stage_core.lef: designs/stage.toml
 
-build/models/transformer.lib: designs/stage.toml $(SOURCES)
+build/models/transformer.spice: designs/stage.toml $(SOURCES)
 	$(PYTHON) -m aitch_bias.cli transformer $< --out $@
 
-build/models/inductor.lib: designs/stage.toml $(SOURCES)
+build/models/inductor.spice: designs/stage.toml $(SOURCES)
 	$(PYTHON) -m aitch_bias.cli inductor $< --out $@
 
 # COMMITTED VIEWS
@@ -36,13 +36,6 @@ views: $(NETLISTS)
 
 models: $(MODELS)
 	cp $(MODELS) models/
-
-# signoff reads a committed .lib as Liberty, so the model libraries are compared here (signoff/pending).
-check-models: $(MODELS)
-	@for model in $(MODELS); do \
-	  cmp models/$$(basename $$model) $$model \
-	    || { echo "models/$$(basename $$model) differs from its rebuilt copy; run make models"; exit 1; }; \
-	done
 
 # SIZING
 # The full search (attempt 2, with the series spiral, started second from attempt 1) rewrites
@@ -74,7 +67,7 @@ study-stage:
 test: size-smoke
 	$(PYTHON) -m pytest -q tests
 
-check: all test check-models check-mirror check-core
+check: all test check-mirror check-core
 	$(SIGNOFF) run signoff/driver.toml
 	@echo "OPEN ITEMS (signoff/pending)"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending

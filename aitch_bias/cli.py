@@ -163,7 +163,7 @@ def main(argv=None):
 
     transformer_parser = commands.add_parser("transformer", help="the lumped transformer models of a stage")
     transformer_parser.add_argument("design")
-    transformer_parser.add_argument("--out", default="models/transformer.lib")
+    transformer_parser.add_argument("--out", default="models/transformer.spice")
     transformer_parser.add_argument("--loss", action="store_true", help="also simulate each one's least loss")
 
     cores = len(os.sched_getaffinity(0))
@@ -191,7 +191,7 @@ def main(argv=None):
 
     inductor_parser = commands.add_parser("inductor", help="the interstage inductor model of a stage")
     inductor_parser.add_argument("design")
-    inductor_parser.add_argument("--out", default="models/inductor.lib")
+    inductor_parser.add_argument("--out", default="models/inductor.spice")
     inductor_parser.add_argument("--temperature", type=float, default=85.0,
                                  help="metal temperature of the written model (C); the sizing takes each corner's")
 

@@ -251,7 +251,10 @@ def model(spiral, where=None, temperature=T_HOT):
         raise InductorError(f"{where}: {error}") from None
     network, series = build(scale)
     resistance = (metal + via) * scale
-    z = impedance(_grounded(network), "a", "b", F_RF)
+    try:
+        z = impedance(_grounded(network), "a", "b", F_RF)
+    except transformer.TransformerError as error:
+        raise InductorError(f"{where}: {error}") from None
     resonance = 1 / (2 * math.pi * math.sqrt(inductance * (c_between + c_substrate / 4))) / 1e9
     return Model(spiral=spiral, l_h=inductance, current_sheet_h=sheet, wheeler_h=wheeler,
                  length_um=length, underpass_um=underpass, vias_a_end=vias,

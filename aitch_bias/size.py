@@ -141,7 +141,7 @@ def sparam_deck(bench, corner, finger=None, where=BENCH):
               f".lib cornerCAP.lib cap_{corner['cap']}",
               f".temp {corner['temp']}",
               f".param vdd={corner['vdd']}",
-              ".include transformer.lib",
+              ".include transformer.spice",
               ".include stage.spice"]
     return "\n".join([title, *header, body])
 
@@ -216,7 +216,7 @@ def stage_jobs(stage, label, bench, corner_table, view="fingers", extracted=None
     for corner_name, corner in corner_table.items():
         deck = sparam_deck(bench, corner, finger)
         for point, vg1, vg2 in grid:
-            files = {"transformer.lib": library,
+            files = {"transformer.spice": library,
                      "stage.spice": subcircuit(stage, vg1, vg2, devices=devices, rfmode=rfmode,
                                                extracted=extracted, temperature=corner["temp"])}
             jobs.append(Job(f"{label}_{view}_{corner_name}_{point}", deck, files, expect, read_sparam))
@@ -237,7 +237,7 @@ def transient_job(stage, label, bench, corner):
     """The timed transient of the stage's per-finger schematic at its quiescent bias."""
     library = transformer.library({"xfmr_in": stage.transformers["input"],
                                    "xfmr_out": stage.transformers["output"]}, "a sizing candidate")
-    files = {"transformer.lib": library,
+    files = {"transformer.spice": library,
              "stage.spice": subcircuit(stage, stage.vg1_v, stage.vg2_v, temperature=corner["temp"])}
     return Job(f"{label}_transient", sparam_deck(bench, corner, where=TRANSIENT_BENCH), files,
                ("tran_points",), read_step_cost)

@@ -79,6 +79,7 @@ LADDER_BAND = (1e9, 50e9)
 LADDER_KNEE = (3e9, 8e9)
 LADDER_TOLERANCE = 0.05
 LOW_TOLERANCE = 0.02
+CONDITION_LIMIT = 1e10             # of the scaled nodal matrix, for about six good digits
 
 TAN = math.tan(math.pi / 8)
 
@@ -539,7 +540,22 @@ def _network(geometry, figures, resistances, k, capacitances, where):
 
 def impedance(network, first, second, frequency, sense=None):
     """Voltage across the sense nodes (the driven ones unless given) for 1 A driven from first to
-    second, every other pin left open."""
+    second, every other pin left open. A network without node 0 is held at the second driven node."""
+    if first == second:
+        raise TransformerError(f"impedance from node {first} to itself")
+    named = {node for e in network.elements for node in (e.first, e.second)}
+    for node in (first, second) + tuple(sense or ()):
+        if node != "0" and node not in named:
+            raise TransformerError(f"node {node} is not in the network")
+    if "0" not in named:
+        # With no reference the nodal matrix is singular, and a solve goes through only on
+        # the rounding of the host.
+        rename = lambda node: "0" if node == second else node
+        network = Network(tuple(Element(e.name, rename(e.first), rename(e.second), e.value)
+                                for e in network.elements), network.couplings)
+        first, second = rename(first), "0"
+        sense = tuple(rename(node) for node in sense) if sense else None
+
     nodes = sorted({node for e in network.elements for node in (e.first, e.second)} - {"0"})
     index = {node: i for i, node in enumerate(nodes)}
     inductors = [e for e in network.elements if e.name[0] == "L"]
@@ -573,11 +589,34 @@ def impedance(network, first, second, frequency, sense=None):
         matrix[row[c.second], row[c.first]] -= mutual
 
     drive = np.zeros(size, dtype=complex)
-    drive[index[first]], drive[index[second]] = 1, -1
-    voltage = np.append(np.linalg.solve(matrix, drive), 0)
+    for node, sign in ((first, 1), (second, -1)):
+        if node != "0":
+            drive[index[node]] = sign
+    voltage = np.append(solve_scaled(matrix, drive, f"the network at {frequency:g} Hz"), 0)
     index["0"] = -1
     plus, minus = sense or (first, second)
     return complex(voltage[index[plus]] - voltage[index[minus]])
+
+
+def solve_scaled(matrix, drive, what):
+    """Solve after scaling rows and columns to a largest entry of 1, refusing a matrix whose scaled
+    condition number leaves less than about six digits (a node that floats, or reaches the
+    reference only through a tiny admittance)."""
+    magnitude = np.abs(matrix)
+    if not np.all(np.isfinite(magnitude)) or np.any(magnitude.max(axis=1) == 0) \
+            or np.any(magnitude.max(axis=0) == 0):
+        raise TransformerError(f"{what}: a node or branch has no admittance to the rest; "
+                               f"its matrix is singular")
+    rows = 1 / magnitude.max(axis=1)
+    scaled = matrix * rows[:, None]
+    columns = 1 / np.abs(scaled).max(axis=0)
+    scaled = scaled * columns[None, :]
+    condition = np.linalg.cond(scaled)
+    if not condition <= CONDITION_LIMIT:
+        raise TransformerError(f"{what}: the scaled matrix has condition number {condition:.3g}, "
+                               f"above {CONDITION_LIMIT:.0e}; a node floats or reaches the reference "
+                               f"only through a tiny admittance")
+    return np.linalg.solve(scaled, drive * rows) * columns
 
 
 # MODEL

@@ -13,7 +13,7 @@ LEAST_LOSS_DB = 0.6
 BOUND_HZ = 30e9
 
 DECK = """{name} alone between two floating ports
-.include transformer.lib
+.include transformer.spice
 Vport1 p1 p2 dc 0 ac 1 portnum 1 z0 50
 Vport2 s1 s2 dc 0 ac 1 portnum 2 z0 50
 Rdc1 p2 0 1g
@@ -50,7 +50,7 @@ def _figures(folder, printed):
 
 def insertion_loss(library, names, runner):
     """Loss of 1/G_max at 24 GHz and the least up to 30 GHz, for each named subcircuit."""
-    jobs = [Job(f"loss_{name}", DECK.format(name=name), {"transformer.lib": library}, ("done",), _figures)
+    jobs = [Job(f"loss_{name}", DECK.format(name=name), {"transformer.spice": library}, ("done",), _figures)
             for name in names]
     table = {}
     for name, result in zip(names, runner.map(jobs)):

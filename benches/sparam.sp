@@ -2,7 +2,7 @@ sparam: S-parameters of pa_driver between floating 100 ohm ports
 
 * The deck holds no models, corner or supply value: signoff supplies them, and
 * so does the sizing, which also puts its stage with ideal bias in place of
-* pa_driver. The transformer subcircuits come from models/transformer.lib.
+* pa_driver. The transformer subcircuits come from models/transformer.spice.
 
 * PORTS
 * Each port floats across the outer ends of a transformer. One 1 Gohm resistor

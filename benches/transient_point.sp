@@ -1,7 +1,7 @@
 transient_point: cost of a transient time point of pa_driver between its transformers
 
 * The sizing runs this deck on each candidate stage, as it runs sparam.sp: it
-* puts the corner, the supply, transformer.lib and the stage with ideal bias
+* puts the corner, the supply, transformer.spice and the stage with ideal bias
 * in place of pa_driver. The stage is driven at 24 GHz from a 100 ohm
 * differential source, well below compression, into a 100 ohm differential
 * load, for 400 ps at the 2 ps step of the power runs. The sizing counts the

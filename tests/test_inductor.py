@@ -95,8 +95,8 @@ print real(ze)[23] imag(ze)[23] real(zc)[23] imag(zc)[23]
 def test_ngspice_at_24_ghz(tmp_path):
     spirals = {"example": EXAMPLE, "clamped": CLAMPED}
     text = "".join(inductor.subcircuit(name, spiral) for name, spiral in spirals.items())
-    (tmp_path / "inductor.lib").write_text(text)
-    (tmp_path / "deck.sp").write_text(DECK.format(library=tmp_path / "inductor.lib"))
+    (tmp_path / "inductor.spice").write_text(text)
+    (tmp_path / "deck.sp").write_text(DECK.format(library=tmp_path / "inductor.spice"))
     environment = {**os.environ, "PDK_ROOT": "/opt/pdk", "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
     run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
                          timeout=300, env=environment)
@@ -139,7 +139,7 @@ def test_limit_met_is_accepted(spiral):
     ("plain.toml", "the stage has no interstage spiral (kind \"none\")"),
 ])
 def test_cli_refuses_and_writes_nothing(tmp_path, capsys, name, words):
-    out = tmp_path / "inductor.lib"
+    out = tmp_path / "inductor.spice"
     assert main(["inductor", str(CASES / name), "--out", str(out)]) == 2
     error = capsys.readouterr().err
     assert error.startswith(f"aitch-bias: {CASES / name}") and words in error
@@ -156,7 +156,7 @@ def test_refused_geometry_names_the_rule():
 
 # LIBRARY
 def test_cli_writes_the_series_library(tmp_path, capsys):
-    out = tmp_path / "models" / "inductor.lib"
+    out = tmp_path / "models" / "inductor.spice"
     design = CASES / "series.toml"
     assert main(["inductor", str(design), "--out", str(out)]) == 0
     assert "interstage (series) at 85 C: octagon spiral 80 um across" in capsys.readouterr().out

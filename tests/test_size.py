@@ -431,7 +431,7 @@ def test_deck_puts_the_stage_in_place():
     assert lines[0] == bench.splitlines()[0]
     assert lines[1:9] == [".lib cornerMOSlv.lib mos_ss", ".lib cornerMOShv.lib mos_ss",
                           ".lib cornerRES.lib res_wcs", ".lib cornerCAP.lib cap_wcs", ".temp 85",
-                          ".param vdd=2.5", ".include transformer.lib", ".include stage.spice"]
+                          ".param vdd=2.5", ".include transformer.spice", ".include stage.spice"]
     assert "Xdut gp gn vg1 dp dn vg2 vdd 0 stage" in lines
     assert "pa_driver\n" not in deck.replace("of pa_driver between", "")
     assert "vds_cs_v" not in deck
@@ -1187,11 +1187,17 @@ def test_series_stage_prints_its_saturation_and_step_cost(tmp_path):
     assert timing["tran_iterations"] >= timing["tran_points"]
     assert timing["ms_per_point"] > 0
 
-    # The count and the clock are two measures of one step; a factor of 1000 or a swapped ratio
-    # lands far outside a factor of 2.
+    # The count against a hand count of the RF fingers in the netlist that was run. The price of
+    # an iteration was timed on one host, so the clock of this one is printed beside it and not
+    # held: a host twice as fast reads a ratio above 2 with a correct count.
+    fingers = sum(1 for line in jobs[-1].files["stage.spice"].splitlines()
+                  if line.startswith("x") and " sg13_" in line)
+    assert fingers == 44
+    hand = 1000 * timing["tran_iterations"] / timing["tran_points"] * fingers * 30.2e-6
     counted = size.step_cost(stage, timing)
+    assert counted == pytest.approx(hand, rel=1e-12)
     measured = timing["ms_per_point"] * size.STEP_POINTS / 1e3
-    assert 0.5 < counted / measured < 2.0, (counted, measured)
+    print(f"counted {counted:.2f} s, measured on this host {measured:.2f} s, ratio {counted / measured:.2f}")
 
 
 @needs_ngspice

@@ -295,6 +295,48 @@ def test_ladder_follows_the_square_root_outside_the_knee():
     assert transformer.ladder().deviation <= 0.05
 
 
+# IMPEDANCE
+def _series(ground=None):
+    elements = [transformer.Element("R1", "a", "m", 2.0), transformer.Element("L1", "m", "b", 1e-9)]
+    if ground:
+        elements.append(transformer.Element("C1", "b", "0", ground))
+    return Network(tuple(elements), ())
+
+
+def test_floating_branch_gives_its_hand_value():
+    z = impedance(_series(), "a", "b", 1e9)
+    assert z.real == pytest.approx(2.0, rel=1e-9)
+    assert z.imag == pytest.approx(2 * math.pi * 1e9 * 1e-9, rel=1e-9)
+    reverse = impedance(_series(), "b", "a", 1e9)
+    assert reverse == pytest.approx(z, rel=1e-9)
+
+
+def test_one_femtofarad_to_ground_reads_as_the_grounded_node():
+    grounded = Network(tuple(transformer.Element(e.name, e.first, "0" if e.second == "b" else e.second, e.value)
+                             for e in _series().elements), ())
+    held = impedance(grounded, "a", "0", 1e9)
+    through = impedance(_series(1e-15), "a", "b", 1e9)
+    assert abs(through - held) <= 1e-6 * abs(held)
+
+
+def test_too_small_a_path_to_ground_is_refused():
+    with pytest.raises(TransformerError, match="condition number .* above 1e\\+10"):
+        impedance(_series(1e-15), "a", "b", 1e3)
+
+
+def test_a_floating_island_is_refused():
+    island = Network(_series().elements + (transformer.Element("R9", "x", "y", 1.0),), ())
+    with pytest.raises(TransformerError, match="condition number|singular"):
+        impedance(island, "a", "b", 1e9)
+
+
+def test_unknown_or_equal_nodes_are_refused():
+    with pytest.raises(TransformerError, match="node q is not in the network"):
+        impedance(_series(), "a", "q", 1e9)
+    with pytest.raises(TransformerError, match="from node a to itself"):
+        impedance(_series(), "a", "a", 1e9)
+
+
 def test_nnls():
     assert transformer.nnls(np.eye(2), np.array([1.0, -1.0])) == pytest.approx([1.0, 0.0])
     matrix = np.array([[1.0, 0.2], [0.3, 1.0], [0.5, 0.5]])
@@ -362,8 +404,8 @@ def measured(tmp_path_factory):
     folder = tmp_path_factory.mktemp("transformer")
     geometries = load(STAGE)
     text = library({"xfmr_in": geometries["input"], "xfmr_out": geometries["output"]}, STAGE.name)
-    (folder / "transformer.lib").write_text(text)
-    (folder / "deck.sp").write_text(DECK.format(library=folder / "transformer.lib"))
+    (folder / "transformer.spice").write_text(text)
+    (folder / "deck.sp").write_text(DECK.format(library=folder / "transformer.spice"))
     run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
                          timeout=300, env={**os.environ, "OMP_NUM_THREADS": "1"})
     assert run.returncode == 0, run.stdout + run.stderr

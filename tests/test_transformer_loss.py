@@ -20,7 +20,7 @@ def test_loss_at_the_model_ceilings():
 
 
 def test_sized_transformers_claim_no_less_loss(tmp_path):
-    library = (ROOT / "models" / "transformer.lib").read_text()
+    library = (ROOT / "models" / "transformer.spice").read_text()
     table = insertion_loss(library, ["xfmr_in", "xfmr_out"], Runner(tmp_path, 2))
     for name, figures in table.items():
         assert figures["loss_24ghz_db"] >= LEAST_LOSS_DB, name

@@ -11,7 +11,7 @@ side p. `stage_core` draws the same core with the devices of the sized stage (de
 interstage spiral between each common-source drain and its cascode source) by a seeded TPE search and a pattern
 search over `sp` runs of the sparam bench at tt, ss and ff on a grid of the reachable bias, with and
 without the kit's layout allowance, and writes designs/stage.toml. The transformers and the interstage spiral are the project's own lumped models,
-generated into models/transformer.lib and models/inductor.lib from that file.
+generated into models/transformer.spice and models/inductor.spice from that file.
 
 ## Required tools
 
@@ -56,9 +56,9 @@ open items:
 | `make views` | copies the built schematics into cells/ |
 | `make size` | the full sizing with the series spiral (attempt 2): a TPE search into doc/studies/stage_sizing/attempt2_tpe.toml, then a pattern search from it that rewrites designs/stage.toml (then `make models views`) |
 | `make size-shunt` | the same search with the shunt spiral at the cascode node (attempt 3), into doc/studies/stage_sizing/attempt3_shunt.toml |
-| `make models` | writes models/transformer.lib and models/inductor.lib from designs/stage.toml |
-| `aitch-bias inductor designs/stage.toml --out build/models/inductor.lib` | the interstage spiral's model, and its L, R, Q and capacitances |
-| `aitch-bias transformer designs/stage.toml --out build/models/transformer.lib --loss` | the same models, and the least insertion loss each one claims |
+| `make models` | writes models/transformer.spice and models/inductor.spice from designs/stage.toml |
+| `aitch-bias inductor designs/stage.toml --out build/models/inductor.spice` | the interstage spiral's model, and its L, R, Q and capacitances |
+| `aitch-bias transformer designs/stage.toml --out build/models/transformer.spice --loss` | the same models, and the least insertion loss each one claims |
 | `make study-stage` | S-parameters of the three attempts at every corner over the bias grid, with and without the model's layout allowance, and the cost of a transient point of the sized stage |
 | `python3 doc/studies/stage_sizing/step_cost.py` | times whole 2 ns transient steps of four stages, one run at a time, for the sizing's cost per finger and iteration |
 | `aitch-bias evaluate designs/stage.toml --views fingers,prelayout0,extracted` | the same without the model's layout allowance, and on the extracted stage_core (after `make check-core`) |

@@ -1,6 +1,6 @@
 # Interstage inductor model
 
-Each side of the stage carries a spiral in series from the common-source drain (d1p, d1n) to the cascode source (s2p, s2n). Unlike the transformers, these spirals sit inside the block and will be drawn, so the model is written for the spiral as the compiler will draw it. `aitch-bias inductor designs/stage.toml` (`make models`) writes it into models/inductor.lib from the [interstage] table of the design file. The code is aitch_bias/inductor.py, which takes its closed forms, skin-effect ladder and Q clamp from the transformer model (doc/transformer_model.md).
+Each side of the stage carries a spiral in series from the common-source drain (d1p, d1n) to the cascode source (s2p, s2n). Unlike the transformers, these spirals sit inside the block and will be drawn, so the model is written for the spiral as the compiler will draw it. `aitch-bias inductor designs/stage.toml` (`make models`) writes it into models/inductor.spice from the [interstage] table of the design file. The code is aitch_bias/inductor.py, which takes its closed forms, skin-effect ladder and Q clamp from the transformer model (doc/transformer_model.md).
 
 ## Geometry
 
@@ -19,7 +19,7 @@ A geometry is refused, with the range in the message, when the width or space br
 ## Elements
 
 - L is the mean of the current-sheet and the modified Wheeler expressions of the transformer model ("Simple Accurate Expressions for Planar Spiral Inductances", Mohan, Hershenson, Boyd and Lee).
-- The DC resistance adds the TopMetal2 turns over the length of the mean outline (11 mΩ/sq), the underpass (TopMetal1, 18 mΩ/sq) and two TopVia2 arrays (1.1 Ω a via), from the SG13G2 Process Specification, sections 2.13 and 2.14. The metal is taken at a given temperature by the temperature coefficients of section 2.13. The sizing writes it at each corner's temperature (27 °C at tt, 85 °C at ss, −40 °C at ff), because the hot spiral is the worst case for gain and the cold one for stability. models/inductor.lib holds the 85 °C model.
+- The DC resistance adds the TopMetal2 turns over the length of the mean outline (11 mΩ/sq), the underpass (TopMetal1, 18 mΩ/sq) and two TopVia2 arrays (1.1 Ω a via), from the SG13G2 Process Specification, sections 2.13 and 2.14. The metal is taken at a given temperature by the temperature coefficients of section 2.13. The sizing writes it at each corner's temperature (27 °C at tt, 85 °C at ss, −40 °C at ff), because the hot spiral is the worst case for gain and the cold one for stability. models/inductor.spice holds the 85 °C model.
 - The skin-effect ladder of the transformer model follows √(f / 5 GHz) above 5 GHz under the metal resistance. The vias are a flat resistance beside it.
 - Q at 24 GHz, taken between a and b with sub open (the spiral sits in series), is never above 15. Where the metal gives more, the whole resistance is scaled up until Q is 15.
 - Between a and b: the underpass below each turn it crosses (w² at 13 aF/µm², section 2.17), and the side wall capacitance of neighbouring turns (3 µm of TopMetal2, section 2.16, over the spacing, with the oxide permittivity of the transformer model), weighted by 1/n² because each pair of neighbouring turns holds about 1/n of the terminal voltage.
@@ -27,9 +27,9 @@ A geometry is refused, with the range in the message, when the width or space br
 
 ## The sized spiral
 
-The stage of attempt 2 (the study Stage sizing) carries a spiral of one turn, 61 µm across and 2.5 µm wide, with no underpass. `aitch-bias inductor designs/stage.toml --out build/models/inductor.lib` prints:
+The stage of attempt 2 (the study Stage sizing) carries a spiral of one turn, 61 µm across and 2.5 µm wide, with no underpass. `aitch-bias inductor designs/stage.toml --out build/models/inductor.spice` prints:
 
-| figure | −40 °C (ff) | 27 °C (tt) | 85 °C (ss, models/inductor.lib) |
+| figure | −40 °C (ff) | 27 °C (tt) | 85 °C (ss, models/inductor.spice) |
 |---|---|---|---|
 | L (current sheet, modified Wheeler) | 150.1 pH (156.6, 143.6) | 150.1 pH | 150.1 pH |
 | R DC, after the clamp | 0.652 Ω (metal 0.636 Ω) | 0.853 Ω | 1.041 Ω |

@@ -1,6 +1,6 @@
 # Transformer model
 
-The transformers of the stage are not drawn. Every bench attaches the project's own lumped model to the block ports, written by `aitch-bias transformer designs/stage.toml` (`make models`) into models/transformer.lib from the geometries that the sizing chose. The code is aitch_bias/transformer.py.
+The transformers of the stage are not drawn. Every bench attaches the project's own lumped model to the block ports, written by `aitch-bias transformer designs/stage.toml` (`make models`) into models/transformer.spice from the geometries that the sizing chose. The code is aitch_bias/transformer.py.
 
 ## Geometry
 
@@ -18,7 +18,7 @@ A geometry is refused, with the range in the message, when a width or space brea
 - Inductance by the current-sheet and the modified Wheeler expressions ("Simple Accurate Expressions for Planar Spiral Inductances", Mohan, Hershenson, Boyd and Lee), taking their mean.
 - Coupling k = 0.9 times the overlap of the two footprints, never above 0.8. A centre-tapped winding is split into halves coupled at 0.5, with each half coupled to the other winding so that the end-to-end coupling is k. The coupling of the halves sets only the common mode.
 - Series resistance from the sheet resistance of the metal (SG13G2 Process Specification, section 2.13: TopMetal2 11 mΩ/sq, TopMetal1 18 mΩ/sq) over the length of the mean outline, raised to 85 °C by the temperature coefficients of the same section, so that one model is the hot worst case. No temperature coefficient is written into the netlist.
-- Skin effect as a ladder of RL sections in series with the DC resistance, fitted so that the resistance is flat to 5 GHz and rises as √(f / 5 GHz) above it. Away from the knee (below 3 and above 8 GHz) it follows that curve within 4.0%. At the knee an RL ladder cannot turn the corner: it is up to 10.6% off, and the resistance at 20 GHz is 1.80 times that at 5 GHz instead of 2 (printed by `aitch-bias transformer designs/stage.toml --out build/models/transformer.lib`; tests/test_transformer.py keeps the ratio as an expected failure).
+- Skin effect as a ladder of RL sections in series with the DC resistance, fitted so that the resistance is flat to 5 GHz and rises as √(f / 5 GHz) above it. Away from the knee (below 3 and above 8 GHz) it follows that curve within 4.0%. At the knee an RL ladder cannot turn the corner: it is up to 10.6% off, and the resistance at 20 GHz is 1.80 times that at 5 GHz instead of 2 (printed by `aitch-bias transformer designs/stage.toml --out build/models/transformer.spice`; tests/test_transformer.py keeps the ratio as an expected failure).
 - Q at 24 GHz, taken at the winding's own ends with the other winding open, is never above 15. Where the metal gives more, every resistance of that winding is scaled up until Q is 15.
 - Capacitance from section 2.17: 13 aF/µm² between TopMetal2 and TopMetal1 over the overlap, split between the p1–s1 and p2–s2 ends; substrate capacitance of each winding's free area from the oxide stack of section 2.16, with the permittivity taken from the Metal1 to substrate figure (37 aF/µm² over 1.04 µm); a turn-to-turn self-capacitance of n·w² over the layer below for windings of two turns or more.
 
@@ -26,4 +26,4 @@ A geometry is refused, with the range in the message, when a width or space brea
 
 - No field solver is installed, so none of these figures has been compared with a field solution or a measurement.
 - The model is the same at every corner. Its resistance is the 85 °C value and its capacitances are typical.
-- The ceilings decide most of the loss: in the sized input transformer the windings are clamped from a metal Q of 51.0 and 18.7 to 15, and in the output transformer from 17.6 and 17.9. The least insertion loss the model claims up to 30 GHz is 0.62 dB for the sized input transformer and 0.79 dB for the output one (`aitch-bias transformer designs/stage.toml --out build/models/transformer.lib --loss`), above the 0.6 dB of the best published on-chip transformer ("Analysis, Design, Modeling, and Characterization of Low-Loss Scalable On-Chip Transformers", Tiemeijer et al.). Two windings at both ceilings would show 0.72 dB at 24 GHz (tests/test_transformer_loss.py); the sized input transformer's least loss lies at 30 GHz, not at 24 GHz, where it is 0.649 dB. Above 30 GHz the clamp no longer holds Q at 15, and the sized input transformer shows 0.596 dB at 43 GHz (the same command).
+- The ceilings decide most of the loss: in the sized input transformer the windings are clamped from a metal Q of 51.0 and 18.7 to 15, and in the output transformer from 17.6 and 17.9. The least insertion loss the model claims up to 30 GHz is 0.62 dB for the sized input transformer and 0.79 dB for the output one (`aitch-bias transformer designs/stage.toml --out build/models/transformer.spice --loss`), above the 0.6 dB of the best published on-chip transformer ("Analysis, Design, Modeling, and Characterization of Low-Loss Scalable On-Chip Transformers", Tiemeijer et al.). Two windings at both ceilings would show 0.72 dB at 24 GHz (tests/test_transformer_loss.py); the sized input transformer's least loss lies at 30 GHz, not at 24 GHz, where it is 0.649 dB. Above 30 GHz the clamp no longer holds Q at 15, and the sized input transformer shows 0.596 dB at 43 GHz (the same command).

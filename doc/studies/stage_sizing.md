@@ -33,7 +33,7 @@ designs/stage.toml holds the stage (neighbour 209 of the pattern search below).
 | input transformer | octagon 118 µm; primary 2 turns of 18 µm at 5 µm on TopMetal2, secondary 2 turns of 12.6 µm at 4 µm on TopMetal1, tapped |
 | output transformer | octagon 90 µm; primary 3 turns of 2.7 µm at 3 µm on TopMetal2, tapped; secondary 3 turns of 8.1 µm at 3.5 µm on TopMetal1 |
 
-The spiral's model (`aitch-bias inductor designs/stage.toml --out build/models/inductor.lib`, doc/inductor_model.md) gives L = 150.1 pH (current sheet 156.6 pH, modified Wheeler 143.6 pH, 9.1% apart), and Q at 24 GHz of 15.00 (clamped from 15.39) at −40 °C, 11.33 at 27 °C and 9.19 at 85 °C, with a self-resonance far above the band. The sizing chose a far smaller spiral than the 447 pH of the feasibility study, and the rppd across it (1521 Ω, an `op` of the kit's rppd of 2 by 11.5 µm at 27 °C, typical) lowers its Q further. The transformers (`aitch-bias transformer designs/stage.toml --out build/models/transformer.lib --loss`) are clamped to Q = 15 in all four windings, with k = 0.800 (clamped from 0.816) for the input and 0.687 for the output transformer, and a least insertion loss up to 30 GHz of 0.62 and 0.79 dB.
+The spiral's model (`aitch-bias inductor designs/stage.toml --out build/models/inductor.spice`, doc/inductor_model.md) gives L = 150.1 pH (current sheet 156.6 pH, modified Wheeler 143.6 pH, 9.1% apart), and Q at 24 GHz of 15.00 (clamped from 15.39) at −40 °C, 11.33 at 27 °C and 9.19 at 85 °C, with a self-resonance far above the band. The sizing chose a far smaller spiral than the 447 pH of the feasibility study, and the rppd across it (1521 Ω, an `op` of the kit's rppd of 2 by 11.5 µm at 27 °C, typical) lowers its Q further. The transformers (`aitch-bias transformer designs/stage.toml --out build/models/transformer.spice --loss`) are clamped to Q = 15 in all four windings, with k = 0.800 (clamped from 0.816) for the input and 0.687 for the output transformer, and a least insertion loss up to 30 GHz of 0.62 and 0.79 dB.
 
 ### Over the bias grid
 

@@ -92,7 +92,7 @@ The staircase of F3, 216k points per block, does not fit. It must be cut by a fa
 
 ## Not run
 
-- The full blocks, pa_driver and pa_classa, which are not drawn yet, with the project's transformer model (models/transformer.lib) in place of the lumped transformers.
+- The full blocks, pa_driver and pa_classa, which are not drawn yet, with the project's transformer model (models/transformer.spice) in place of the lumped transformers.
 - Any run at 40 points per cycle. Those columns scale the 2 ps cost and assume the cost per point does not depend on the step.
 - The crossings, Monte Carlo, the kit's other MOS corners (mos_sf, mos_fs) and the RES and CAP corners.
 - Other solver settings (KLU) and more than one thread.
