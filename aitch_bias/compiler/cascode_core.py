@@ -6,6 +6,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from . import layers
+from .current import Row as CurrentRow
 from .devices import PairSpec, pair_fingers
 from .tiler import (METAL_OVER_VIA, RING_WIDTH, VIA, VIA_ARRAY_PITCH, VIA_SPACE, Row, Shapes, centred_positions,
                     cut_box, grid, guard_ring, mirrored, via_array)
@@ -27,6 +28,7 @@ class Built:
     pins: dict = field(default_factory=dict)       # net -> [(metal name, box)]
     probes: dict = field(default_factory=dict)
     separations: dict = field(default_factory=dict)  # pair -> nm between the centroids of its sides
+    conductors: list = field(default_factory=list)   # side A, on the device branches
 
 
 def pair_specs(design):
@@ -43,6 +45,18 @@ def pair_specs(design):
 def device_list(design):
     common_source, cascode = pair_specs(design)
     return pair_fingers(common_source) + pair_fingers(cascode)
+
+
+def rows(design):
+    """The pairs as the current density check finds them in the extracted cell."""
+    common_source, cascode = pair_specs(design)
+    return [CurrentRow("cs", common_source.model, ("gp", "gn"), 2 * common_source.fingers),
+            CurrentRow("cas", cascode.model, ("vg2",), 2 * cascode.fingers)]
+
+
+def current_map(design):
+    """Conductors of side A that carry device current; side B is their mirror image."""
+    return build(design).conductors
 
 
 def via_row(shapes, layer, box):
@@ -212,4 +226,5 @@ def build(design):
     cell.shapes(layout.layer(*layers.PR_BOUNDARY)).insert(extent.moved(origin))
 
     separations = {"common source": lower.centroid_separation, "cascode": upper.centroid_separation}
-    return Built(layout, cell, lower_fingers + upper_fingers, placed, probe_boxes, separations)
+    conductors = lower.column_conductors("cs") + upper.column_conductors("cas")
+    return Built(layout, cell, lower_fingers + upper_fingers, placed, probe_boxes, separations, conductors)

@@ -5,6 +5,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from . import layers
+from .current import Conductor, lateral_fraction
 
 # RULE VALUES (nm)
 CONT = 160
@@ -278,6 +279,7 @@ class Row:
         ys = centred_positions(ACTIV_OVER_CONT, self.width - ACTIV_OVER_CONT, CONT, CONT_PITCH)
         if not ys:
             raise ValueError("finger too narrow for a contact")
+        self.contact_ys = ys
         self.metal_bottom = ys[0] - CONT // 2 - METAL1_ENDCAP
         self.metal_top = ys[-1] + CONT // 2 + METAL1_ENDCAP
         for column in self.columns:
@@ -366,7 +368,8 @@ class Row:
             self.half.add(layers.METAL2, strap)
             self.half_straps[net] = strap
             bottom = strap.top + STRAP_SPACE
-        for column in self.columns:
+        self.column_vias = {}
+        for index, column in enumerate(self.columns):
             if column.dummy:
                 continue
             strap = self.half_straps[column.net]
@@ -374,6 +377,43 @@ class Row:
             for y in centred_positions(inner.bottom, inner.top, VIA, VIA + VIA_SPACE):
                 for x in column.via_xs:
                     self.half.add(layers.VIA1, cut_box(x, y, VIA))
+                    self.column_vias.setdefault(index, []).append((x, y))
+
+    # CURRENT
+    def column_fingers(self):
+        """Real fingers whose current each column of the left half carries, by column index; a
+        column on the centre line carries a finger of each side."""
+        served = {}
+        for gate in self.gates:
+            if gate.finger.dummy:
+                continue
+            left = max((i for i, c in enumerate(self.columns) if c.x < gate.x), key=lambda i: self.columns[i].x)
+            right = min((i for i, c in enumerate(self.columns) if c.x > gate.x), key=lambda i: self.columns[i].x)
+            for index in (left, right):
+                served[index] = served.get(index, 0) + 1
+        # The right half is not placed, so the finger of side B beside the centre column is added.
+        for index, column in enumerate(self.columns):
+            if column.x == 0 and index in served:
+                served[index] += 1
+        return served
+
+    def column_conductors(self, row):
+        """Contacts, Metal1 and Via1 of every column of the left half that carries current."""
+        conductors = []
+        for index, fingers in sorted(self.column_fingers().items()):
+            column = self.columns[index]
+            where = f"{row} column {index} ({column.net})"
+            contacts = len(column.contact_xs) * len(self.contact_ys)
+            vias = self.column_vias.get(index, [])
+            conductors.append(Conductor(f"{where}, contacts", "Cont", contacts, ((row, fingers),)))
+            if not vias:
+                raise ValueError(f"{where} has no Via1")
+            conductors.append(Conductor(f"{where}, Via1", "Via1", len(vias), ((row, fingers),)))
+            contact_ys = [y for y in self.contact_ys for _ in column.contact_xs]
+            fraction = lateral_fraction(contact_ys, [y for _, y in vias])
+            conductors.append(Conductor(f"{where}, Metal1 column", "Metal1", column.metal_width / 1000,
+                                        ((row, fingers * fraction),)))
+        return conductors
 
     @property
     def centroid_separation(self):

@@ -1,0 +1,61 @@
+"""Conductors on the device branches of a drawn cell, and the finger currents each one carries."""
+
+from dataclasses import dataclass
+
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
+CUTS = ("Cont", "Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2")
+
+# Typical sheet resistance, mohm/sq, of the kit's extraction rules; only their ratios are used,
+# to share a current among metals stacked over each other with vias along their whole length
+SHEET = {"Metal1": 110, "Metal2": 88, "Metal3": 88, "Metal4": 88, "Metal5": 88,
+         "TopMetal1": 18, "TopMetal2": 11}
+
+
+@dataclass(frozen=True)
+class Conductor:
+    name: str            # where it lies, for the report
+    layer: str           # one of METALS or CUTS
+    size: float          # metal: um across the current; cut layer: cuts in the array
+    shares: tuple        # ((row, fingers), ...): the largest finger current of the row, times fingers
+
+    def __post_init__(self):
+        if self.layer not in METALS + CUTS:
+            raise ValueError(f"{self.name}: unknown layer {self.layer}")
+        if not self.size > 0:
+            raise ValueError(f"{self.name}: size {self.size} must be above 0")
+        if self.layer in CUTS and self.size != int(self.size):
+            raise ValueError(f"{self.name}: {self.size} is no whole count of {self.layer} cuts")
+
+
+@dataclass(frozen=True)
+class Row:
+    """A pair as the check finds it in an extracted netlist."""
+    name: str            # "cs" or "cas"
+    model: str
+    gates: tuple         # gate nets of its real fingers
+    fingers: int         # real fingers over both sides
+
+
+def lateral_fraction(sources, sinks):
+    """Largest current along a line, as a fraction of the whole, where equal shares enter at the
+    `sources` positions and leave at the `sinks` positions. A source and a sink at one position
+    pass their current straight through."""
+    if not sources or not sinks:
+        raise ValueError("a line needs at least one place where current enters and one where it leaves")
+    events = {}
+    for position in sources:
+        events[position] = events.get(position, 0.0) + 1 / len(sources)
+    for position in sinks:
+        events[position] = events.get(position, 0.0) - 1 / len(sinks)
+    running, largest = 0.0, 0.0
+    for position in sorted(events):
+        running += events[position]
+        largest = max(largest, abs(running))
+    return largest
+
+
+def stacked(layers_and_widths):
+    """Share of each metal of a stack that runs in parallel, by its conductance per length."""
+    conductance = {layer: width / SHEET[layer] for layer, width in layers_and_widths}
+    total = sum(conductance.values())
+    return {layer: value / total for layer, value in conductance.items()}
