@@ -12,7 +12,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 LEFS := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all views models test size size-shunt size-smoke study-stage check check-guard check-mirror check-core study-transient clean
+.PHONY: all views models test size size-shunt size-smoke study-stage check check-guard check-mirror check-core check-current study-transient clean
 
 MODELS := build/models/transformer.spice build/models/inductor.spice
 
@@ -67,7 +67,7 @@ study-stage:
 test: size-smoke
 	$(PYTHON) -m pytest -q tests
 
-check: all test check-mirror check-core
+check: all test check-mirror check-core check-current
 	$(SIGNOFF) run signoff/driver.toml
 	@echo "OPEN ITEMS (signoff/pending)"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending
@@ -109,6 +109,20 @@ check-core: all
 	    > build/source_drop_$(cell).txt || { cat build/source_drop_$(cell).txt; exit 1; }; \
 	  echo "$(cell): $$(grep '^source_drop_mv' build/source_drop_$(cell).txt)$(if $(DROP_LIMITS_$(cell)),, (not held)), \
 	    $$(grep '^side_imbalance_pct' build/source_drop_$(cell).txt), $$(tail -1 build/source_drop_$(cell).txt)";)
+
+# Every conductor on the device branches of each extracted cell must carry its mean current within
+# the limits at 105 C, at tt, ss and ff, at the quiescent bias and at the top of the bias grid.
+# Every cell is run, so that all verdicts are seen before the target fails.
+# Every strap, strip, contact and via array on a device branch against the current density
+# limits, at the quiescent bias and at the top of the sizing's bias grid, at every corner.
+check-current: all
+	@$(SIGNOFF) extract signoff/driver.toml $(CELLS) > /dev/null
+	@failed=0; for cell in $(CELLS); do \
+	  $(PYTHON) -m aitch_bias.checks.current_density build/extracted/$$cell.spice --design designs/$$cell.toml \
+	    > build/current_density_$$cell.txt || failed=1; \
+	  grep '^worst ' build/current_density_$$cell.txt | sed "s/^/$$cell: /"; \
+	  echo "$$cell: $$(tail -1 build/current_density_$$cell.txt)"; \
+	done; exit $$failed
 
 # STUDIES
 study-transient: all

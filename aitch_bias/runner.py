@@ -11,7 +11,7 @@ from pathlib import Path
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"^(\w+) = ({NUMBER})\s*$", re.M)
-ERROR = re.compile(r"^\s*(?:error\b|.*\bsingular matrix\b|.*\btimestep too small\b|.*\bno convergence\b)",
+ERROR = re.compile(r"^\s*(?:error\b|.*\bsingular matrix\b|.*\btimestep too small\b|.*\bno convergence\b).*$",
                    re.I | re.M)
 # A hung simulator is a failure, never a wait without end; this is no budget on the work.
 HANG_S = 900
@@ -59,6 +59,9 @@ def figures_of(log, expect, where):
         found[name] = float(value)
     for name in expect:
         if name not in found:
+            printed = re.search(rf"^{re.escape(name)} = (.*)$", log, re.M)
+            if printed:
+                raise RunFailed(f"{where}: '{name}' printed '{printed.group(1).strip()}', not a number")
             raise RunFailed(f"{where}: '{name}' was not printed")
     if match := ERROR.search(log):
         raise RunFailed(f"{where}: ngspice reported '{match.group(0).strip()}'")

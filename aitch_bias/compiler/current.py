@@ -37,16 +37,22 @@ class Row:
 
 
 def lateral_fraction(sources, sinks):
-    """Largest current along a line, as a fraction of the whole, where equal shares enter at the
-    `sources` positions and leave at the `sinks` positions. A source and a sink at one position
-    pass their current straight through."""
-    if not sources or not sinks:
-        raise ValueError("a line needs at least one place where current enters and one where it leaves")
+    """Largest current along a line, as a fraction of the whole, where the current enters at the
+    `sources` and leaves at the `sinks`. Each is a list of positions, taking equal shares, or of
+    (position, weight) pairs. A source and a sink at one position pass their current straight
+    through."""
+    def weighted(points):
+        pairs = [point if isinstance(point, tuple) else (point, 1.0) for point in points]
+        total = sum(weight for _, weight in pairs)
+        if not pairs or not total > 0:
+            raise ValueError("a line needs at least one place where current enters and one where it leaves")
+        return [(position, weight / total) for position, weight in pairs]
+
     events = {}
-    for position in sources:
-        events[position] = events.get(position, 0.0) + 1 / len(sources)
-    for position in sinks:
-        events[position] = events.get(position, 0.0) - 1 / len(sinks)
+    for position, share in weighted(sources):
+        events[position] = events.get(position, 0.0) + share
+    for position, share in weighted(sinks):
+        events[position] = events.get(position, 0.0) - share
     running, largest = 0.0, 0.0
     for position in sorted(events):
         running += events[position]
