@@ -22,6 +22,9 @@ PIN = 500
 METAL_MA_PER_UM = 2.0    # Metal2 and Metal3 at 105 C
 BUS_MARGIN = 1.25
 NODE_BUS_LEAST = 1000
+# Room under the common-source row, so that the vss bus carries the current of the outer columns
+# to the middle of the pin with little drop
+VSS_ROOM = 1500
 
 
 @dataclass
@@ -114,7 +117,8 @@ def build(design):
         node_top += least_dy - upper_dy
         upper_dy = least_dy
     upper_inner = shifted(upper_inner_local, 0, upper_dy)
-    lower_inner = db.Box(lower_inner.left, lower_inner.bottom, lower_inner.right, upper_inner.bottom - RING_WIDTH)
+    lower_inner = db.Box(lower_inner.left, lower_inner.bottom - VSS_ROOM, lower_inner.right,
+                         upper_inner.bottom - RING_WIDTH)
     lower_outer = lower_inner.enlarged(RING_WIDTH, RING_WIDTH)
     upper_outer = upper_inner.enlarged(RING_WIDTH, RING_WIDTH)
     lower.shapes.merge_into(shapes)
