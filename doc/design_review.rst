@@ -153,17 +153,17 @@ Drawing the two sides as mirror images (W2) changed the Array compiler section o
      - critical
      - The straps and via arrays are drawn to the layout rules, not to the current density limits of the SG13G2 Process Specification, section 2.15 (0.4 mA a Via1 or Via2). At 3 µm fingers each common-source drain column of stage_core has a single Via1 (its cascode node strap is 0.6 µm tall), which at the sized bias carries two fingers' current, about 1.4 mA (the source-drop reading of stage_core gives 33.78 mA for both sides, 24 fingers a side). The cascode columns have two Via1 each, about 0.38 mA a via at the sized bias and 0.6 mA at VG1 = 1.3 V (56.39 mA), by calculation from the same readings.
      - Size every strap, line and via array from its branch current at the top of the bias curve. Drain columns of the common-source row need two Via1 columns or a taller strap.
-     - Open. The architecture's current density check is not built; it is to run on stage_core at the top of the bias curve, with a planted single-via case that must fail.
+     - Mended at two operating points. ``make check-current`` (aitch_bias/checks/current_density.py) holds every contact, via array, strip and bus of every cell to section 2.15 at the quiescent bias and the top of the bias grid at tt, ss and ff; the straps drawing failed it (one Via1 a drain column at 458% on stage_core, its Metal1 column at 727%), and the compiler now draws Metal2 and Metal3 strips with vias along every column (doc/cascode_core.md, Current density, worst 92.9%). The planted fault drain_column_one_via1 fails it in ``signoff run``. The currents under RF drive wait for the power bench (signoff/pending).
    * - M3
      - major
      - Each side's gate was fed through the Via1 row under a single input line, and the gate rail carried the rest, which doubled the series input resistance at 24 GHz. The input transformer steps the gate down to a few ohms (W4), so this was the largest single loss in the extracted stage.
      - A Metal2 strap over each gate rail, with Via1 along its whole length, joined to the input line (doc/cascode_core.md, Layout).
-     - Mended. The extracted stage_core reads 7.48 dB at tt in the run of M1. The gate resistance is not held by a check.
+     - Mended. The extracted stage_core reads 7.48 dB at tt in the run of M1. Since the finger metal was drawn to the current density limits the source strips cross the gate rail, and the rail is strapped on Metal4 through a via stack between each two of them instead. The gate resistance is not held by a check.
    * - M4
      - major
      - The 4 mV source drop is met only on the small cores. stage_core reads 4.86 mV at the bias of the transient cost study, 6.92 mV at the sized bias and 11.55 mV at VG1 = 1.3 V, with 2.9% less current than the schematic at the sized bias (doc/cascode_core.md, Source drop). The drop lies mostly in each source column (contacts, Via1 and Via2), since it varies by only 1.2 mV along the row.
      - Fewer ohms a column (more Via1 rows, a taller source strap, an upper-metal vss plate with via arrays along the strap). A limit for the sized stage must come from the S21 and P1dB it costs.
-     - Open. ``make check-core`` prints the drop of stage_core and does not hold it.
+     - Open. ``make check-core`` prints the drop of stage_core and does not hold it. With the strips and the vss bus under the row it reads 2.94 to 5.08 mV at 0.9 V and 4.21 to 7.26 mV at the sized bias (doc/cascode_core.md). The planted fault is now source_via_single (one Via1 a source column, 6.75 mV on cascode_core).
    * - M5
      - major
      - With vss pins at both cell edges the extraction anchored the port at one of them, so the extracted p and n sides saw different source resistance and drew different currents (1.8% on stage_core at 0.9 V), an imbalance that the layout does not have and that neither the mirror check nor the wiring check sees.

@@ -198,15 +198,15 @@ NAMES = [f"ids_x{index}" for index in range(8)] + ["side_p", "side_n"]
 
 
 def test_operating_point_is_read_from_the_log():
-    figures = operating_point((CASES / "op_light.log").read_text(), NAMES, "op_light.log")
+    figures = operating_point((CASES / "op_light.txt").read_text(), NAMES, "op_light.txt")
     assert figures["ids_x1"] == -1.04e-06
     assert figures["side_n"] == 2.03e-06
 
 
 @pytest.mark.parametrize("log, reason", [
-    ("op_missing.log", "ids_x5 was not printed"),
-    ("op_empty_value.log", "ids_x5 = '' is not a number"),
-    ("op_not_a_number.log", "ids_x5 = nan"),
+    ("op_missing.txt", "ids_x5 was not printed"),
+    ("op_empty_value.txt", "ids_x5 = '' is not a number"),
+    ("op_not_a_number.txt", "ids_x5 = nan"),
 ])
 def test_a_missing_or_garbled_figure_is_refused(log, reason):
     with pytest.raises(CurrentDensityError, match=re.escape(reason)):
@@ -214,9 +214,9 @@ def test_a_missing_or_garbled_figure_is_refused(log, reason):
 
 
 def test_an_error_beside_good_figures_is_refused():
-    log = (CASES / "op_light.log").read_text() + "Error: no convergence in the operating point\n"
+    log = (CASES / "op_light.txt").read_text() + "Error: no convergence in the operating point\n"
     with pytest.raises(CurrentDensityError, match="ngspice reported 'Error: no convergence in the operating point'"):
-        operating_point(log, NAMES, "op_light.log")
+        operating_point(log, NAMES, "op_light.txt")
 
 
 class LogRunner:
@@ -254,7 +254,7 @@ def small(capsys, tmp_path, netlist="small.spice", *more):
 
 
 def test_light_currents_pass(capsys, tmp_path, monkeypatch):
-    monkeypatch.setattr(current_density, "Runner", LogRunner("op_light.log"))
+    monkeypatch.setattr(current_density, "Runner", LogRunner("op_light.txt"))
     code, output = small(capsys, tmp_path)
     assert code == 0, output
     assert output.rstrip().endswith("CURRENT DENSITY PASS")
@@ -279,7 +279,7 @@ def test_light_currents_pass(capsys, tmp_path, monkeypatch):
 
 
 def test_heavy_currents_fail(capsys, tmp_path, monkeypatch):
-    monkeypatch.setattr(current_density, "Runner", LogRunner("op_heavy.log"))
+    monkeypatch.setattr(current_density, "Runner", LogRunner("op_heavy.txt"))
     code, output = small(capsys, tmp_path)
     assert code == 1, output
     assert output.rstrip().endswith("CURRENT DENSITY FAIL")
@@ -287,9 +287,9 @@ def test_heavy_currents_fail(capsys, tmp_path, monkeypatch):
 
 
 @pytest.mark.parametrize("log, reason", [
-    ("op_missing.log", "ids_x5 was not printed"),
-    ("op_not_a_number.log", "ids_x5 = nan"),
-    ("op_empty_value.log", "ngspice reported 'Error: no such device or model name n.x1.x5.nsg13_hv_nmos'"),
+    ("op_missing.txt", "ids_x5 was not printed"),
+    ("op_not_a_number.txt", "ids_x5 = nan"),
+    ("op_empty_value.txt", "ngspice reported 'Error: no such device or model name n.x1.x5.nsg13_hv_nmos'"),
 ])
 def test_a_run_without_its_figures_is_an_error(capsys, tmp_path, monkeypatch, log, reason):
     monkeypatch.setattr(current_density, "Runner", LogRunner(log))
