@@ -10,7 +10,7 @@ from pathlib import Path
 
 from aitch_bias.compiler import cascode_core
 from aitch_bias.design import DesignError, load_cascode_core
-from aitch_bias.extracted import ExtractedError, read_cell
+from aitch_bias.extracted import ExtractedError, read_cell, read_figures
 from aitch_bias.runner import ERROR, Job, RunFailed, Runner
 from aitch_bias.stage import VG1_RISE_V, VG2_RISE_V, load_stage
 
@@ -257,23 +257,14 @@ quit 0
 
 
 def operating_point(log, names, where):
-    """Figures printed as `name = number`; a figure that is missing or not a finite number is refused."""
-    figures = {}
-    for name in names:
-        match = re.search(rf"^{re.escape(name)} = (.*)$", log, re.M)
-        if not match:
-            raise CurrentDensityError(f"{name} was not printed, see {where}")
-        text = match.group(1).strip()
-        try:
-            value = float(text)
-        except ValueError:
-            raise CurrentDensityError(f"{name} = '{text}' is not a number, see {where}") from None
-        if not math.isfinite(value):
-            raise CurrentDensityError(f"{name} = {text}, see {where}")
-        figures[name] = value
+    """Figures printed as `name = number`; a figure that is missing or not a finite number is refused,
+    and so is any line that the runner takes for an ngspice failure."""
+    try:
+        figures = read_figures(log, names, where)
+    except ExtractedError as error:
+        raise CurrentDensityError(str(error)) from None
     if match := ERROR.search(log):
-        line = log[match.start():].split("\n", 1)[0].strip()
-        raise CurrentDensityError(f"ngspice reported '{line}', see {where}")
+        raise CurrentDensityError(f"ngspice reported '{match.group(0).strip()}', see {where}")
     return figures
 
 
