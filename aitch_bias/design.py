@@ -40,7 +40,6 @@ class CascodeCore:
     common_source: Pair
     cascode: Pair
     ratio: float
-    drain_ma_per_um: float | None = None   # common-source drain current a um that the finger metal is drawn for
 
 
 def on_grid(value):
@@ -118,14 +117,7 @@ def core_from_table(data, where):
 
     if common_source.thick_oxide or not cascode.thick_oxide:
         raise DesignError(f"{where}: the common-source pair must be thin oxide and the cascode thick oxide")
-
-    layout = data.get("layout")
-    current = None
-    if layout is not None:
-        if not isinstance(layout, dict) or set(layout) != {"drain_ma_per_um"}:
-            raise DesignError(f"{where}: [layout] must hold drain_ma_per_um and nothing else")
-        current = _number(layout, "drain_ma_per_um", f"{where} [layout]")
-    return CascodeCore(cell, common_source, cascode, ratio, current)
+    return CascodeCore(cell, common_source, cascode, ratio)
 
 
 def load_cascode_core(path):
@@ -142,6 +134,4 @@ def load_cascode_core(path):
     sized = read_design(source)
     table = {"cell": data.get("cell"), "kit": data.get("kit"),
              "common_source": sized.get("common_source"), "cascode": sized.get("cascode")}
-    if "layout" in data:
-        table["layout"] = data["layout"]
     return core_from_table(table, f"{path} (sizes from {source})")

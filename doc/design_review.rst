@@ -153,17 +153,17 @@ Drawing the two sides as mirror images (W2) changed the Array compiler section o
      - critical
      - The straps and via arrays are drawn to the layout rules, not to the current density limits of the SG13G2 Process Specification, section 2.15 (0.4 mA a Via1 or Via2). At 3 µm fingers each common-source drain column of stage_core has a single Via1 (its cascode node strap is 0.6 µm tall), which at the sized bias carries two fingers' current, about 1.4 mA (the source-drop reading of stage_core gives 33.78 mA for both sides, 24 fingers a side). The cascode columns have two Via1 each, about 0.38 mA a via at the sized bias and 0.6 mA at VG1 = 1.3 V (56.39 mA), by calculation from the same readings.
      - Size every strap, line and via array from its branch current at the top of the bias curve. Drain columns of the common-source row need two Via1 columns or a taller strap.
-     - Mended at two operating points. ``make check-current`` (aitch_bias/checks/current_density.py) holds every contact, via array, strip and bus of every cell to section 2.15 at the quiescent bias and the top of the bias grid at tt, ss and ff; the straps drawing failed it (one Via1 a drain column at 458% on stage_core, its Metal1 column at 727%), and the compiler now draws Metal2 and Metal3 strips with vias along every column (doc/cascode_core.md, Current density, worst 92.9%). The planted fault drain_column_one_via1 fails it in ``signoff run``. The currents under RF drive wait for the power bench (signoff/pending).
+     - Open. ``make check-current`` (aitch_bias/checks/current_density.py) holds the contacts, Metal1 and Via1 of every column to section 2.15 at the quiescent bias and the top of the bias grid at tt, ss and ff. Every cell fails it (stage_core: one Via1 a drain column at 458%, its Metal1 at 727%, doc/cascode_core.md, Current density), and ``make check`` prints it without failing while signoff/pending holds the row. A drawing with strips along every column passed it and was reverted (M10 to M15). The planted single-via fault waits for a drawing that passes.
    * - M3
      - major
      - Each side's gate was fed through the Via1 row under a single input line, and the gate rail carried the rest, which doubled the series input resistance at 24 GHz. The input transformer steps the gate down to a few ohms (W4), so this was the largest single loss in the extracted stage.
      - A Metal2 strap over each gate rail, with Via1 along its whole length, joined to the input line (doc/cascode_core.md, Layout).
-     - Mended. The extracted stage_core reads 7.48 dB at tt in the run of M1. Since the finger metal was drawn to the current density limits the source strips cross the gate rail, and the rail is strapped on Metal4 through a via stack between each two of them instead. The gate resistance is not held by a check.
+     - Mended. The extracted stage_core reads 7.48 dB at tt in the run of M1. The gate resistance is not held by a check.
    * - M4
      - major
      - The 4 mV source drop is met only on the small cores. stage_core reads 4.86 mV at the bias of the transient cost study, 6.92 mV at the sized bias and 11.55 mV at VG1 = 1.3 V, with 2.9% less current than the schematic at the sized bias (doc/cascode_core.md, Source drop). The drop lies mostly in each source column (contacts, Via1 and Via2), since it varies by only 1.2 mV along the row.
      - Fewer ohms a column (more Via1 rows, a taller source strap, an upper-metal vss plate with via arrays along the strap). A limit for the sized stage must come from the S21 and P1dB it costs.
-     - Open. ``make check-core`` prints the drop of stage_core and does not hold it. With the strips and the vss bus under the row it reads 2.94 to 5.08 mV at 0.9 V and 4.21 to 7.26 mV at the sized bias (doc/cascode_core.md). The planted fault is now source_via_single (one Via1 a source column, 6.75 mV on cascode_core).
+     - Open. ``make check-core`` prints the drop of stage_core and does not hold it.
    * - M5
      - major
      - With vss pins at both cell edges the extraction anchored the port at one of them, so the extracted p and n sides saw different source resistance and drew different currents (1.8% on stage_core at 0.9 V), an imbalance that the layout does not have and that neither the mirror check nor the wiring check sees.
@@ -315,3 +315,51 @@ The damping resistor across each spiral, which the sizing may place, is not in t
      - Mended.
 
 The reviewer found these sound: the bias grid is the stricter case for k (k at ff falls steadily with VG2 and rises with VG1 above the quiescent point), the damping rppd can be drawn and its corners move k by 0.02 or less, a 5% mismatch of L between the spirals moves k little, the lv drain peaks at 1.15 to 1.44 V up to 2 dB past P1dB at a fixed bias, the turns and the underpass carry the current (38 and 36 mA at 2.4 µm against 26 mA at the top of the grid, by calculation), and the closed forms agree within 0.2%.
+
+Review of the finger metal drawn to the current density limits
+--------------------------------------------------------------
+
+To meet the current density check the compiler drew every column with a Metal2 and a Metal3 strip over its whole length, sent drains and sources out on opposite sides of each row, strapped the gate rails on Metal4 and gave cascode_core 1.6 µm fingers (commit 988e03e, doc/cascode_core.md, An attempt with strips). Every cell passed the check. Because the change moved the parasitics of the RF core, one fresh reviewer read it with the architecture and this table, and ran it on a copy of the tree. The reviewer judged the sized stage of attempt 2 by adding the couplings of each extracted core as lumped capacitors to the per-finger schematic (a method that gives 3.10 and 9.00 dB for the two forms of E1, against 3.13 and 9.04 dB there) and the plain stage on the whole extracted netlists. Its scripts and decks were not kept in the project, so the figures below are the reviewer's and no committed run repeats them. The drawing was reverted on the strength of M10 and M12.
+
+.. list-table:: Findings of the review of the finger metal
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - M10
+     - critical
+     - The strips of the cascode row run side by side on two layers over every finger, and the coupling from d1p to dp of stage_core rose from 6.6 to 30.6 fF. On the sized stage the least k over tt, ss, ff and the bias grid fell from 2.760 to 0.901 with the allowance and from 2.026 to 0.560 without it (ff, quiescent point, 16.25 GHz), and S21 at ss from 3.10 to −0.82 dB. Restoring that one coupling to 6.6 fF brought k back to 2.298 and 3.005; k was 1.089 at 19 fF and 0.924 at 22 fF. Cheap cuts (strips ending at their last via, the output plate moved up, no Metal3 in the cascode row) left 19 to 27 fF.
+     - A cascode row arranged so that d1p and dp do not run side by side over the fingers, at roughly 16 fF or less (10 fF with the 1.5 times coupling of E2), before the finger metal is drawn again. A d1p to dp limit in ``make check-core``.
+     - Open. The drawing was reverted. The sizing on the drawn stage must judge whatever finger metal is drawn next.
+   * - M11
+     - major
+     - The input side of the attempt cost about 1 dB at ss: gp to d1p rose from 1.2 to 7.1 fF (about 3 fF from the gate stack pads 220 nm under each drain strip, the rest from the Metal4 strap), the gate resistance from 0.92 to 2.26 Ω (single-cut stacks), and the common-source drain junction from 12.16 to 23.04 µm² a side with wide drain columns.
+     - Drain strips that stop at their lowest via, multi-cut gate stacks, and narrow drain columns where the current allows.
+     - Open, with M10.
+   * - M12
+     - major
+     - The check shared a column's current between stacked strips by sheet conductance, as if the vias had no resistance. With 9 Ω a Via2 (the kit's typical figure) and three or four cuts a column, Metal3 takes about 11% and Metal2 carries 2.69 and 2.73 mA/µm in the two rows of stage_core against 2.0, where the check read 79% and 85%.
+     - Solve each column as a ladder of its metals and vias with the kit's sheet and via resistance.
+     - Open. The stacked-strip model left with the reverted drawing; the straps drawing's map holds Metal1 and Via1 only, where the ladder agrees with or lies under the check.
+   * - M13
+     - major
+     - The map is the compiler's own list of what it meant to draw. A compiler edit that drops Metal3 and Via2 from every cascode column stayed clean in DRC, LVS and the mirror check, and the current density check printed PASS with unchanged figures.
+     - Count the cuts and widths of the map from the GDS, or hold the map to the GDS, and plant that case as a fault.
+     - Open. The end-to-end test holds the Via1 count of each drain column to the GDS; the other conductors are not held to it.
+   * - M14
+     - major
+     - The vss bus under the row was mapped as a conductor as wide as the cell carrying the current straight down to the pin, but the extracted port sits on the centre line and the side current runs along the bus, which at 0.48 µm of Metal2 and Metal3 carries about 2.2 mA against 29.85 mA a side at ff. The common-source drop of stage_core rose from 5.15 to 9.10 mV.
+     - Count the current along the bus to the port or to stated tie points, or make the bus taller, and say in the LEF and the cell note how a block must tie vss and dp.
+     - Open. The attempt added 1.5 µm of room under the row (2.94 to 5.08 mV) before it was reverted; the map did not count the current along the bus.
+   * - M15
+     - major
+     - The node bus of the attempt joined d1 and s2. Split for the interstage spiral, each half carries the whole side current to the spiral's lead, which needs 10.0 µm (lead at one end) or 5.0 µm (lead in the middle) of Metal2 and Metal3 against 2.73 µm drawn, by calculation.
+     - Draw and extract the core with split d1 and s2 buses and the spiral leads before choosing the strip widths.
+     - Open, for the drawn inductor (cascode_stage).
+
+The reviewer also found the following. The extracted stage_core of the attempt cost about the same per transient point as before (11.9 to 13.3 against 12.3 to 15.0 ms). The lv drain peaked at 1.18 V at tt and 1.28 V at ff up to 4 to 6 dBm of input. The halves stayed mirror images and every strip reached its bus. The check compares currents at ff, −40 °C with limits rated at 105 °C; the same point at 105 °C draws 22.52 mA a side instead of 29.85 mA. With cascode_core at 1.6 µm fingers its extracted transient cost 3.9 to 4.0 ms a point against 1.38 ms, which the transient cost study would have had to repeat; the revert took the cell back to 4 µm fingers.
+

@@ -7,7 +7,7 @@ import pytest
 from aitch_bias import cli
 from aitch_bias.compiler import cascode_core, layers
 from aitch_bias.compiler.devices import PairSpec, mirrored_order, pair_fingers
-from aitch_bias.compiler.current import lateral_fraction, stacked
+from aitch_bias.compiler.current import lateral_fraction
 from aitch_bias.design import DesignError, load_cascode_core
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -147,9 +147,6 @@ def test_lef_pins_match_gds_labels(built, path):
     ("stage_absent.toml", "nostage.toml: cannot read the design file"),
     ("stage_with_tables.toml", "takes its sizes from there, not from its own tables"),
     ("stage_not_a_name.toml", "'stage' must name a design file"),
-    ("no_layout.toml", "no [layout] drain_ma_per_um to draw the finger metal for"),
-    ("layout_extra_key.toml", "[layout] must hold drain_ma_per_um and nothing else"),
-    ("layout_not_a_number.toml", "'drain_ma_per_um' must be a number"),
 ])
 def test_bad_design_writes_nothing(tmp_path, capsys, case, message):
     out = tmp_path / "out"
@@ -160,7 +157,7 @@ def test_bad_design_writes_nothing(tmp_path, capsys, case, message):
 
 def test_design_limits():
     design = load_cascode_core(DESIGN)
-    assert design.common_source.fingers == 10 and design.cascode.fingers == 20
+    assert design.common_source.fingers == 4 and design.cascode.fingers == 8
     with pytest.raises(DesignError, match="below the sg13_hv_nmos minimum"):
         from aitch_bias.design import _pair
         _pair({"device": "sg13_hv_nmos", "finger_um": 4.0, "length_um": 0.445}, "test", 8.0)
@@ -175,15 +172,14 @@ def test_stage_core_takes_the_sized_stage():
 
 
 def test_centroid_separation_against_a_worked_sum():
-    # Common-source row of cascode_core, gate centres of side n from the centre line (nm): every
-    # column is wide (500 of contacts), so the first gate starts at 250 + 110 and each finger
-    # takes 130 + 2 * 110 + 500 = 850; the ten gates sit at 425, 1275, ..., 8075 nm, their mean is
-    # 4250 nm and the sides lie 8500 nm apart.
+    # Common-source row of cascode_core, gate centres of side n from the centre line (nm):
+    # wide source column 360, gate 130, cascode node column 380, and so on, so the gates sit at
+    # 425, 935, 1785 and 2295 nm; their mean is 1360 nm and the sides lie 2720 nm apart.
     built = cascode_core.build(load_cascode_core(DESIGN))
-    assert built.separations["common source"] == pytest.approx(8500)
+    assert built.separations["common source"] == pytest.approx(2720)
 
 
-# FINGER METAL
+# CURRENT MAP
 def test_lateral_fraction_by_hand():
     # Two sources of equal share at 0 and 2, one sink at 1: half flows each way.
     assert lateral_fraction([0, 2], [1]) == pytest.approx(0.5)
@@ -197,28 +193,3 @@ def test_lateral_fraction_by_hand():
     assert lateral_fraction([0, 10], [(1, 3), (11, 1)]) == pytest.approx(0.5)
     with pytest.raises(ValueError):
         lateral_fraction([], [1])
-
-
-def test_stacked_share_by_hand():
-    # 0.3 um of Metal1 at 110 mohm/sq beside two 0.46 um strips at 88: conductances 2.727, 5.227, 5.227
-    share = stacked([("Metal1", 0.3), ("Metal2", 0.46), ("Metal3", 0.46)])
-    assert share["Metal1"] == pytest.approx(2.727 / 13.18, rel=1e-3)
-    assert sum(share.values()) == pytest.approx(1.0)
-
-
-
-def test_strip_width_by_hand():
-    # A cascode column of two 2 um fingers at 0.727 mA each carries 1.454 mA. Beyond the active
-    # Metal2 and Metal3 need 1.454 / 4 = 0.364 um; beside 0.3 um of Metal1 they need
-    # (1.454 - 0.3) * 88 / 220 = 0.462 um, so that Metal1 keeps no more than 0.3 mA.
-    from aitch_bias.compiler.tiler import Row
-    spec = PairSpec("cas", "sg13_hv_nmos", 8, 2.0, 0.45, a={"gate": "vg2", "drain": "dp", "source": "d1p"},
-                    b={"gate": "vg2", "drain": "dn", "source": "d1n"})
-    row = Row(pair_fingers(spec), {"up": "dp", "down": "d1p"}, thick_oxide=True, finger_ma=0.727)
-    served = row.column_fingers()
-    inner = [box.width() for index, box, _ in row.strips if served[index] == 2]
-    assert inner and set(inner) == {470}
-    # The shares that follow: Metal1 keeps 0.3 / 110 over 0.3 / 110 + 2 * 0.47 / 88 of the column.
-    column = [c for c in row.column_conductors("cas") if c.layer == "Metal1" and "(d1p" in c.name][0]
-    share = (0.3 / 110) / (0.3 / 110 + 2 * 0.47 / 88)
-    assert column.shares[0][1] == pytest.approx(2 * max(share, 1 / 6), rel=1e-9)

@@ -128,7 +128,7 @@ def test_mirrored_toy_passes(tmp_path, capsys):
     assert "Metal2   dp:dn      dp 3.000 um^2, dn 3.000 um^2, not covered 0.000 um^2" in lines
     assert "Via2     dp:dn      dp 0.036 um^2, dn 0.036 um^2, not covered 0.000 um^2" in lines
     assert "Metal1   dp:dn      dp 0.500 um^2, dn 0.500 um^2, not covered 0.000 um^2" in lines
-    assert len(lines) == 1 + 2 * 7 + 9 + 1 + 1   # header, routing twice, named geometry layers, boundary, verdict
+    assert len(lines) == 1 + 2 * 5 + 8 + 1 + 1   # header, routing twice, named geometry layers, boundary, verdict
 
 
 def test_gate_pads_joined_through_poly_count_to_their_net(tmp_path, capsys):
@@ -183,15 +183,15 @@ def test_extra_strap_beside_one_half_fails_on_geometry(tmp_path, capsys, strap, 
 
 
 def test_stub_on_an_unnamed_upper_metal_fails_on_geometry(tmp_path, capsys):
-    # Metal5 (67/0) and Via4 (66/0) are not traced, so only the geometry sees them.
+    # Metal4 (50/0) and Via3 (49/0) are not traced, so only the geometry sees them.
     layout, cell = toy()
-    draw(cell, (67, 0), box(2, 6.9, 8, 7.4))
-    draw(cell, (66, 0), box(2.1, 7.0, 2.3, 7.2))
+    draw(cell, (50, 0), box(2, 6.9, 8, 7.4))
+    draw(cell, (49, 0), box(2.1, 7.0, 2.3, 7.2))
     code, out, _ = run(capsys, write(layout, tmp_path), *PAIR)
 
     assert code == 1
-    assert "FAIL 67/0 geometry: 3.000 um^2 has no mirror image, around (5.000, 7.150) um" in out.splitlines()
-    assert any(line.startswith("FAIL 66/0 geometry:") for line in out.splitlines())
+    assert "FAIL 50/0 geometry: 3.000 um^2 has no mirror image, around (5.000, 7.150) um" in out.splitlines()
+    assert any(line.startswith("FAIL 49/0 geometry:") for line in out.splitlines())
 
 
 @pytest.mark.parametrize("first, second", [((1, 8, 1.5, 8.5), (18, 3, 19, 4)),

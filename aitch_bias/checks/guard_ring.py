@@ -129,7 +129,7 @@ class Nets:
         self.extractor = db.LayoutToNetlist(top.name, top.layout().dbu)
 
         stack = [metal1]
-        for layer in (layers.VIA1, layers.METAL2, layers.VIA2, layers.METAL3, layers.VIA3, layers.METAL4):
+        for layer in (layers.VIA1, layers.METAL2, layers.VIA2, layers.METAL3):
             stack.append(shapes(top, layer))
         for number, region in enumerate(stack):
             self.extractor.register(region, f"conductor{number}")

@@ -19,8 +19,6 @@ ROUTING = {
     "Metal2": layers.METAL2,
     "Via2": layers.VIA2,
     "Metal3": layers.METAL3,
-    "Via3": layers.VIA3,
-    "Metal4": layers.METAL4,
 }
 FRONT_END = {
     "Activ": layers.ACTIV,
@@ -31,14 +29,12 @@ FRONT_END = {
     "Metal1.pin": layers.METAL1_PIN,
     "Metal2.pin": layers.METAL2_PIN,
     "Metal3.pin": layers.METAL3_PIN,
-    "Metal4.pin": layers.METAL4_PIN,
 }
 LAYERS = {**ROUTING, **FRONT_END}
 TEXTS = {
     "Metal1": layers.METAL1_TEXT,
     "Metal2": layers.METAL2_TEXT,
     "Metal3": layers.METAL3_TEXT,
-    "Metal4": layers.METAL4_TEXT,
 }
 
 

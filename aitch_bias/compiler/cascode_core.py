@@ -1,30 +1,23 @@
 """The differential cascode core: common-source pair under the cascode pair, each in its own ring,
 side B the mirror image of side A."""
 
-import math
 from dataclasses import dataclass, field
 
 import klayout.db as db
 
 from . import layers
-from .current import Conductor, lateral_fraction, stacked
 from .current import Row as CurrentRow
 from .devices import PairSpec, pair_fingers
-from .tiler import (METAL_OVER_VIA, RING_WIDTH, STRAP_SPACE, VIA, VIA_ARRAY_PITCH, WIDE_SPACE, Row, Shapes,
-                    grid, guard_ring, mirrored, via_array)
+from .tiler import (METAL_OVER_VIA, RING_WIDTH, VIA, VIA_ARRAY_PITCH, VIA_SPACE, Row, Shapes, centred_positions,
+                    cut_box, grid, guard_ring, mirrored, via_array)
 
 PORTS = ["gp", "gn", "vg2", "dp", "dn", "vss"]
 PROBES = ["d1p", "d1n"]
 
+NODE_LINE = 1000         # Metal3 width of the cascode node lines, two Via2 across
+NODE_PITCH = 1500        # between cascode node lines of one side
 INPUT_LINE = 600
 PIN = 500
-
-METAL_MA_PER_UM = 2.0    # Metal2 and Metal3 at 105 C
-BUS_MARGIN = 1.25
-NODE_BUS_LEAST = 1000
-# Room under the common-source row, so that the vss bus carries the current of the outer columns
-# to the middle of the pin with little drop
-VSS_ROOM = 1500
 
 
 @dataclass
@@ -66,63 +59,47 @@ def current_map(design):
     return build(design).conductors
 
 
-def count_cuts(shapes, layer, box):
-    return sum(1 for cut in shapes.boxes.get(layer, []) if box.contains(cut.center()))
+def via_row(shapes, layer, box):
+    """Vias along a narrow rail, centred across it, with endcap room at both ends."""
+    y = box.center().y
+    for x in centred_positions(box.left + METAL_OVER_VIA, box.right - METAL_OVER_VIA, VIA, VIA + VIA_SPACE):
+        shapes.add(layer, cut_box(x, y, VIA))
+
+
+def tie_to_ring(shapes, strap, inner, left, right):
+    """Run a Metal2 strap from `left` to `right` and drop it onto both sides of a ring."""
+    outer = inner.enlarged(RING_WIDTH, RING_WIDTH)
+    shapes.add(layers.METAL2, db.Box(left, strap.bottom, right, strap.top))
+    for side_left, side_right in ((outer.left, inner.left), (inner.right, outer.right)):
+        via_array(shapes, layers.VIA1, db.Box(side_left, strap.bottom, side_right, strap.top))
 
 
 def shifted(box, dx, dy):
     return box.moved(db.Vector(dx, dy))
 
 
-def node_bus_height(lower, upper, design):
-    """Height of the cascode node bus, for the current that runs along it between the columns of
-    the two rows at the design current density, shared by its Metal2 and Metal3."""
-    sources = [(lower.columns[i].x, lower.column_fingers()[i]) for i, _, d in lower.strips if d == "up"]
-    sinks = [(upper.columns[i].x, upper.column_fingers()[i]) for i, _, d in upper.strips if d == "down"]
-    side_ma = design.common_source.width_um * design.drain_ma_per_um
-    along_ma = lateral_fraction(sources, sinks) * side_ma
-    height = along_ma / (2 * METAL_MA_PER_UM) * 1000 * BUS_MARGIN
-    return max(NODE_BUS_LEAST, grid(math.ceil(height / 10) * 10))
-
-
 def build(design):
     common_source, cascode = pair_specs(design)
     lower_fingers = pair_fingers(common_source)
     upper_fingers = pair_fingers(cascode)
-    # The strips and buses are drawn for the design's drain current; the current density check
-    # holds the drawn cell to its operating points.
-    if design.drain_ma_per_um is None:
-        raise ValueError(f"{design.cell}: the design file has no [layout] drain_ma_per_um to draw the finger metal for")
-    side_ma = design.common_source.width_um * design.drain_ma_per_um
-    lower = Row(lower_fingers, {"up": "d1p", "down": "vss"}, thick_oxide=False, shared="source",
-                wide=["vss", "d1p"], finger_ma=side_ma / common_source.fingers)
-    upper = Row(upper_fingers, {"up": "dp", "down": "d1p"}, thick_oxide=True, shared="source",
-                finger_ma=side_ma / cascode.fingers)
+    lower = Row(lower_fingers, ["vss", ("d1p", "d1n")], thick_oxide=False, shared="source", wide=["vss"],
+                shares=[3, 1])
+    # A grounded strap parts the cascode node straps from the drain straps.
+    upper = Row(upper_fingers, [("d1p", "d1n"), "shield", ("dp", "dn")], thick_oxide=True,
+                shared="source", shields=["shield"])
     shapes = Shapes()
-    half = Shapes()
 
     # PLACEMENT
-    # The cascode node bus lies between the rows, clear of the common-source strips below and of
-    # the cascode gate stacks above; the cascode row sits on it.
-    lower_rail = lower.rails["gp"]
-    upper_rail_local = upper.rails["vg2"]
-    node_bottom = lower.metal_top + WIDE_SPACE
-    node_top = node_bottom + node_bus_height(lower, upper, design)
-    upper_dy = node_top + WIDE_SPACE - upper_rail_local.bottom
-    upper_inner_local = upper.ring_box()
-    lower_inner = lower.ring_box()
-    # The rings share the side between the rows.
-    least_dy = lower_inner.top + RING_WIDTH - upper_inner_local.bottom
-    if upper_dy < least_dy:
-        node_top += least_dy - upper_dy
-        upper_dy = least_dy
-    upper_inner = shifted(upper_inner_local, 0, upper_dy)
-    lower_inner = db.Box(lower_inner.left, lower_inner.bottom - VSS_ROOM, lower_inner.right,
-                         upper_inner.bottom - RING_WIDTH)
-    lower_outer = lower_inner.enlarged(RING_WIDTH, RING_WIDTH)
-    upper_outer = upper_inner.enlarged(RING_WIDTH, RING_WIDTH)
+    # Both rows are drawn about the centre line x = 0.
     lower.shapes.merge_into(shapes)
+    lower_inner = lower.ring_box()
+    lower_outer = lower_inner.enlarged(RING_WIDTH, RING_WIDTH)
+
+    upper_inner_local = upper.ring_box()
+    upper_dy = lower_outer.top - upper_inner_local.bottom
     upper.shapes.merge_into(shapes, db.Vector(0, upper_dy))
+    upper_inner = shifted(upper_inner_local, 0, upper_dy)
+    upper_outer = upper_inner.enlarged(RING_WIDTH, RING_WIDTH)
 
     # GUARD RINGS
     # The two rings share one side; only the wider ring contacts it.
@@ -139,98 +116,85 @@ def build(design):
             else:
                 shapes.add(layers.METAL1, db.Box(bar.left, bar.bottom, inner.right, bar.top))
 
+    # COMMON SOURCE
+    # The source strap runs out to both cell edges, where it ties the rings, so that no
+    # current needs to pass along a thin ring side.
+    source_strap = lower.straps["vss"]
     left_edge = min(lower_outer.left, upper_outer.left)
-    bottom, top = lower_outer.bottom, upper_outer.top
+    right_edge = max(lower_outer.right, upper_outer.right)
+    tie_to_ring(shapes, source_strap, lower_inner, left_edge, right_edge)
+    shield = shifted(upper.straps["shield"], 0, upper_dy)
+    tie_to_ring(shapes, shield, upper_inner, upper_outer.left, upper_outer.right)
 
     # SIDE A ROUTING
     # Drawn left of the centre line and mirrored, so that side B carries the same wiring.
-    def strips(row, dy, direction):
-        return [(row.columns[i], shifted(box, 0, dy)) for i, box, d in row.strips if d == direction]
+    half = Shapes()
+    lower_straps = lower.straps
+    upper_straps = {net: shifted(box, 0, upper_dy) for net, box in upper.straps.items()}
+    probes = {}
 
-    # common source down to the vss bus
-    # Below the gate rail a Metal2 and Metal3 bus spans the cell and reaches the bottom edge over
-    # the whole width, where it carries the vss pin; it ties the ring side it covers.
-    vss_top = lower_rail.bottom - WIDE_SPACE
-    vss_bus = db.Box(left_edge, bottom, 0, vss_top)
-    for _, strip in strips(lower, 0, "down"):
-        extension = db.Box(strip.left, vss_top, strip.right, strip.bottom)
-        for layer in (layers.METAL2, layers.METAL3):
-            half.add(layer, extension)
-    for layer in (layers.METAL2, layers.METAL3):
-        half.add(layer, vss_bus)
-    via_array(half, layers.VIA2, db.Box(left_edge, bottom, METAL_OVER_VIA - (VIA_ARRAY_PITCH - VIA) // 2, vss_top))
-    ring_side = db.Box(left_edge, bottom, 0, bottom + RING_WIDTH)
-    via_array(half, layers.VIA1, ring_side & db.Box(lower_outer.left, bottom, 0, bottom + RING_WIDTH))
+    # source strap doubled on Metal3
+    stack = db.Box(left_edge, source_strap.bottom, 0, source_strap.top)
+    half.add(layers.METAL3, stack)
+    via_array(half, layers.VIA2, db.Box(left_edge, stack.bottom, METAL_OVER_VIA - (VIA_ARRAY_PITCH - VIA) // 2,
+                                        stack.top))
 
-    # cascode node bus
-    node_strips = strips(lower, 0, "up") + strips(upper, upper_dy, "down")
-    node_left = min(strip.left for _, strip in node_strips)
-    node_bus = db.Box(node_left, node_bottom, -(STRAP_SPACE // 2), node_top)
-    for layer in (layers.METAL2, layers.METAL3):
-        half.add(layer, node_bus)
-    for _, strip in strips(lower, 0, "up"):
-        for layer in (layers.METAL2, layers.METAL3):
-            half.add(layer, db.Box(strip.left, strip.top, strip.right, node_top))
-    for _, strip in strips(upper, upper_dy, "down"):
-        for layer in (layers.METAL2, layers.METAL3):
-            half.add(layer, db.Box(strip.left, node_bottom, strip.right, strip.bottom))
-    via_array(half, layers.VIA2, node_bus)
+    # vss tab
+    # The only vss pin sits on the centre line, under the common-source row, so that the
+    # extracted port is as far from one side's sources as from the other's.
+    bottom = lower_outer.bottom
+    tab = db.Box(lower_inner.left, bottom, 0, stack.top)
+    half.add(layers.METAL3, tab)
+
+    # cascode node
+    low, high = lower_straps["d1p"], upper_straps["d1p"]
+    left, right = max(low.left, high.left), min(low.right, high.right)
+    for x in centred_positions(left, right, NODE_LINE, NODE_PITCH):
+        line = db.Box(x - NODE_LINE // 2, low.bottom, x + NODE_LINE // 2, high.top)
+        half.add(layers.METAL3, line)
+        for strap in (low, high):
+            via_array(half, layers.VIA2, line & strap)
+        probes.setdefault("d1p", line)
+    if "d1p" not in probes:
+        raise ValueError("no room for a cascode node line between the rows")
 
     # output
-    # A Metal2 and Metal3 plate over the drain strips takes the drain current to the top edge.
-    drain_strips = strips(upper, upper_dy, "up")
-    output_bottom = upper.metal_top + upper_dy + WIDE_SPACE
-    output = db.Box(min(strip.left for _, strip in drain_strips), output_bottom, -(STRAP_SPACE // 2), top)
-    for layer in (layers.METAL2, layers.METAL3):
-        half.add(layer, output)
-    for _, strip in drain_strips:
-        for layer in (layers.METAL2, layers.METAL3):
-            half.add(layer, db.Box(strip.left, strip.top, strip.right, output_bottom))
-    via_array(half, layers.VIA2, output)
+    # A Metal3 plate over the whole drain strap, with Via2 along its length, carries the
+    # drain current to the top edge.
+    top = upper_outer.top
+    strap = upper_straps["dp"]
+    output = db.Box(strap.left, strap.bottom, strap.right, top)
+    half.add(layers.METAL3, output)
+    via_array(half, layers.VIA2, strap)
 
     # input
-    # Metal4 from the bottom edge to the middle of the gate strap
-    gate_strap = lower.gate_straps["gp"]
-    x = grid(gate_strap.center().x)
-    input_line = db.Box(x - INPUT_LINE // 2, bottom, x + INPUT_LINE // 2, gate_strap.top)
-    half.add(layers.METAL4, input_line)
+    # A Metal2 strap over the whole gate rail, with Via1 along its length, so that no gate
+    # is fed through a single via.
+    rail = lower.rails["gp"]
+    half.add(layers.METAL2, rail)
+    via_row(half, layers.VIA1, rail)
+    x = grid(rail.center().x)
+    input_line = db.Box(x - INPUT_LINE // 2, bottom, x + INPUT_LINE // 2, rail.top)
+    half.add(layers.METAL2, input_line)
 
     # cascode gate, out to both cell edges
-    strap = shifted(upper.gate_straps["vg2"], 0, upper_dy)
-    gate_line = db.Box(left_edge, strap.bottom, 0, strap.top)
-    half.add(layers.METAL4, gate_line)
+    rail = shifted(upper.rails["vg2"], 0, upper_dy)
+    gate_line = db.Box(left_edge, rail.bottom, 0, rail.top)
+    half.add(layers.METAL2, gate_line)
+    via_row(half, layers.VIA1, db.Box(rail.left, rail.bottom, METAL_OVER_VIA - VIA_SPACE // 2, rail.top))
 
     half.mirrored_into(shapes)
-    probes = {"d1p": ("Metal3", node_bus), "d1n": ("Metal3", mirrored(node_bus))}
+    probes = {"d1p": ("Metal3", probes["d1p"]), "d1n": ("Metal3", mirrored(probes["d1p"]))}
     pins = {
         "dp": [("Metal3", db.Box(output.left, top - PIN, output.right, top))],
-        "gp": [("Metal4", db.Box(input_line.left, bottom, input_line.right, bottom + PIN))],
-        "vg2": [("Metal4", db.Box(left_edge, gate_line.bottom, left_edge + PIN, gate_line.top))],
-        "vss": [("Metal3", db.Box(vss_bus.left, bottom, 0, min(bottom + PIN, vss_top)))],
+        "gp": [("Metal2", db.Box(input_line.left, bottom, input_line.right, bottom + PIN))],
+        "vg2": [("Metal2", db.Box(left_edge, gate_line.bottom, left_edge + PIN, gate_line.top))],
+        "vss": [("Metal3", db.Box(tab.left, bottom, 0, bottom + PIN))],
     }
     for net, partner in (("dp", "dn"), ("gp", "gn"), ("vg2", "vg2")):
         mirror = [(metal, mirrored(box)) for metal, box in pins[net]]
         pins[partner] = pins[net] + mirror if partner == net else mirror
     pins["vss"] = [(metal, box + mirrored(box)) for metal, box in pins["vss"]]
-
-    # CURRENT
-    # Side A only; side B is its mirror image.
-    cs_side, cas_side = common_source.fingers, cascode.fingers
-    bus = stacked([("Metal2", 1.0), ("Metal3", 1.0)])
-    node_sources = [(lower.columns[i].x, lower.column_fingers()[i]) for i, _, d in lower.strips if d == "up"]
-    node_sinks = [(upper.columns[i].x, upper.column_fingers()[i]) for i, _, d in upper.strips if d == "down"]
-    along = lateral_fraction(node_sources, node_sinks)
-    node_height = node_bus.height() / 1000
-    conductors = lower.column_conductors("cs") + upper.column_conductors("cas") + [
-        Conductor("vss bus, Metal3 down to the pin", "Metal3", -vss_bus.left / 1000, (("cs", cs_side),)),
-        Conductor("vss bus, Via2 from Metal2", "Via2", count_cuts(half, layers.VIA2, vss_bus),
-                  (("cs", cs_side * bus["Metal2"]),)),
-        Conductor("cascode node bus, Metal2 along", "Metal2", node_height, (("cs", cs_side * along * bus["Metal2"]),)),
-        Conductor("cascode node bus, Metal3 along", "Metal3", node_height, (("cs", cs_side * along * bus["Metal3"]),)),
-        Conductor("output plate, Metal3 up to the pin", "Metal3", output.width() / 1000, (("cas", cas_side),)),
-        Conductor("output plate, Via2 from Metal2", "Via2", count_cuts(half, layers.VIA2, output),
-                  (("cas", cas_side * bus["Metal2"]),)),
-    ]
 
     # CELL
     layout = db.Layout()
@@ -262,4 +226,5 @@ def build(design):
     cell.shapes(layout.layer(*layers.PR_BOUNDARY)).insert(extent.moved(origin))
 
     separations = {"common source": lower.centroid_separation, "cascode": upper.centroid_separation}
+    conductors = lower.column_conductors("cs") + upper.column_conductors("cas")
     return Built(layout, cell, lower_fingers + upper_fingers, placed, probe_boxes, separations, conductors)

@@ -5,11 +5,6 @@ from dataclasses import dataclass
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 CUTS = ("Cont", "Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2")
 
-# Typical sheet resistance, mohm/sq, of the kit's extraction rules; only their ratios are used,
-# to share a current among metals stacked over each other with vias along their whole length
-SHEET = {"Metal1": 110, "Metal2": 88, "Metal3": 88, "Metal4": 88, "Metal5": 88,
-         "TopMetal1": 18, "TopMetal2": 11}
-
 
 @dataclass(frozen=True)
 class Conductor:
@@ -58,10 +53,3 @@ def lateral_fraction(sources, sinks):
         running += events[position]
         largest = max(largest, abs(running))
     return largest
-
-
-def stacked(layers_and_widths):
-    """Share of each metal of a stack that runs in parallel, by its conductance per length."""
-    conductance = {layer: width / SHEET[layer] for layer, width in layers_and_widths}
-    total = sum(conductance.values())
-    return {layer: value / total for layer, value in conductance.items()}

@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from . import layers
-from .current import Conductor, lateral_fraction, stacked
+from .current import Conductor, lateral_fraction
 
 # RULE VALUES (nm)
 CONT = 160
@@ -25,25 +25,12 @@ PSD_OVER_ACTIV = 30           # pSD.c1
 TGO_OVER_GATE = 400           # TGO.a 270 and TGO.c 340
 RING_CLEARANCE = 400
 RING_CLEARANCE_TGO = 300      # TGO.b is 270
-STRAP_SPACE = 240             # M2.e, for lines wider than 0.39 um
-WIDE_SPACE = 240              # M2.e to M4.e between wide strips
-NARROW_SPACE = 210            # M2.b to M4.b
-STRIP_ENCLOSURE = 5           # M2.c to M4.c, beside a column of vias
-# Along a strip the vias keep the array spacing (V1.b1, V2.b1), since the vias of neighbouring
-# strips count as one array with them.
-VIA_PITCH = VIA_ARRAY_PITCH
-PAD_HEIGHT = 260              # Metal2 and Metal3 pads of a gate stack, as tall as the rail
-PAD_WIDTH = 560               # M2.d and M3.d: 0.144 um2 at least
-GATE_STRAP = 500              # Metal4 over each gate rail
-STRIP_HALF_MOST = 600         # a strip with room on both sides stays 1.2 um wide
-METAL1_MA_PER_UM = 1.0        # at 105 C
-STRIP_MA_PER_UM = 2.0         # Metal2 and Metal3 at 105 C
-SHEET_METAL1 = 110            # mohm/sq, typical
-SHEET_METAL2 = 88
+STRAP_SPACE = 240             # M2.e
+MIN_STRAP = 400
 
 END_DIFFUSION = ACTIV_OVER_CONT + CONT + CONT_TO_GATE
 SHARED_DIFFUSION = 2 * CONT_TO_GATE + CONT
-COLUMN_WIDTH = 300            # Metal1 over a contact column: clear of the gate, and at most 0.3 um (M1.e)
+COLUMN_WIDTH = VIA + 20       # Metal1 over a contact column, wide enough for Via1
 WIDE_COLUMN = 2 * VIA + VIA_SPACE + 20     # two contact columns under two Via1 columns
 CONT_OFFSET = (CONT + CONT_SPACE) // 2     # of each contact column from the centre of a wide column
 VIA_OFFSET = (VIA + VIA_SPACE) // 2
@@ -168,9 +155,12 @@ class Row:
     (drawn across the centre line) or a pair (net of A, net of B), drawn as two half straps.
     """
 
-    def __init__(self, fingers, exits, thick_oxide, shared="source", wide=(), finger_ma=0.0):
+    def __init__(self, fingers, strap_levels, thick_oxide, shared="source", shields=(), wide=(), shares=None):
         self.fingers = fingers
         self.wide = tuple(wide)
+        self.shares = shares or [1] * len(strap_levels)
+        if len(self.shares) != len(strap_levels):
+            raise ValueError(f"{len(self.shares)} strap shares for {len(strap_levels)} strap levels")
         self.side_a = [finger for finger in fingers if finger.role == "A"]
         side_b = [finger for finger in fingers if finger.role == "B"]
         if not self.side_a or len(self.side_a) != len(side_b):
@@ -178,29 +168,22 @@ class Row:
         self.thick_oxide = thick_oxide
         self.width = nm(fingers[0].width_um)
         self.shared = shared
+        self.shields = tuple(shields)
         a, b = self.side_a[0], side_b[0]
         self.partner = {a.gate: b.gate, a.drain: b.drain, a.source: b.source}
         self.common = {net for net in (a.drain, a.source) if self.partner[net] == net}
-        if set(exits) != {"up", "down"} or {exits["up"], exits["down"]} != {a.drain, a.source}:
-            raise ValueError(f"exits {exits} must send the drain {a.drain} and the source {a.source} "
-                             f"one up and one down")
-        self.exits = dict(exits)
-        self.finger_ma = finger_ma
 
         self.half = Shapes()
         self.columns = []
         self.gates = []
         self.islands = []
+        self.half_straps = {}
         self.half_rails = {}
         self.half_dummy_bars = []
-        self.strips = []          # (column index, box, "up" or "down") of each strip of the left half
-        self.column_cuts = {}     # (column index, via layer) -> drawn cut centres
-        self.stacks = []          # centre of each gate stack of the left half
         self._place()
         self._draw_diffusion()
         self._draw_gates()
-        self._draw_strips()
-        self._draw_gate_stacks()
+        self._draw_straps(strap_levels)
         if thick_oxide:
             extent = self.half.bbox(only=(layers.ACTIV, layers.GATPOLY))
             self.half.add(layers.THICKGATEOX, extent.enlarged(TGO_OVER_GATE, TGO_OVER_GATE))
@@ -208,8 +191,8 @@ class Row:
         # MIRROR
         self.shapes = Shapes()
         self.half.mirrored_into(self.shapes)
+        self.straps = self._both(self.half_straps)
         self.rails = self._both(self.half_rails)
-        self.gate_straps = self._both(self.half_gate_straps)
         self.dummy_bars = self.half_dummy_bars + [mirrored(bar) for bar in self.half_dummy_bars]
 
     def _both(self, half):
@@ -351,76 +334,50 @@ class Row:
         self.half.add(layers.METAL1, bar)
         self.half_dummy_bars.append(bar)
 
-    # STRIPS
-    # Every column carries a Metal2 and a Metal3 strip over its whole length, joined to it by
-    # Via1 and Via2 all along, so that no finger current runs far on Metal1. One net leaves
-    # the row upward and the other downward, across the gate rail.
-    def strip_half_width(self, index, fingers):
-        """As narrow as the column current at the design current allows, to keep the coupling
-        between neighbouring strips low: Metal2 and Metal3 take it all beyond the active, and
-        beside Metal1 they must be wide enough to leave Metal1 no more than its own limit."""
-        column = self.columns[index]
-        neighbours = [abs(other.x - column.x) for other in self.columns if not other.dummy and other is not column]
-        if column.x != 0:
-            neighbours.append(2 * abs(column.x))
-        room = min((min(neighbours) - WIDE_SPACE) // 2, STRIP_HALF_MOST)
-        needed = max(column.via_xs) - column.x + VIA // 2 + STRIP_ENCLOSURE
-        if room < needed:
-            raise ValueError(f"column {index} ({column.net}) leaves {2 * room} nm for a strip; its vias need {2 * needed}")
-        current = fingers * self.finger_ma
-        beyond = current / (2 * STRIP_MA_PER_UM)
-        metal1 = column.metal_width / 1000
-        beside = (current - METAL1_MA_PER_UM * metal1) * SHEET_METAL2 / (2 * SHEET_METAL1 * METAL1_MA_PER_UM)
-        wanted = grid(max(beyond, beside) * 1000 / 2 + 2.5)
-        return min(room, max(needed, wanted))
+    # METAL2 STRAPS
+    def _draw_straps(self, levels):
+        level_nets = [level[0] if isinstance(level, tuple) else level for level in levels]
+        real_nets = {column.net for column in self.columns if not column.dummy}
+        if set(level_nets) - set(self.shields) != real_nets or len(set(level_nets)) != len(level_nets):
+            raise ValueError(f"strap levels {levels} do not match the diffusion nets {sorted(real_nets)}")
+        for level in levels:
+            if isinstance(level, tuple) and self.partner.get(level[0]) != level[1]:
+                raise ValueError(f"strap level {level} does not pair a net of side A with its mirror")
+        count = len(levels)
 
-    def _draw_strips(self):
-        self.via_ys = centred_positions(self.metal_bottom + METAL_OVER_VIA, self.metal_top - METAL_OVER_VIA,
-                                        VIA, VIA_PITCH)
-        if not self.via_ys:
-            raise ValueError("finger too narrow for a via")
-        served = self.column_fingers()
+        # Lowest strap clear of the Metal2 that leaves a gate rail
+        base = max(self.metal_bottom, RAIL_TOP + STRAP_SPACE + 10)
+        room = self.metal_top - base - (count - 1) * STRAP_SPACE
+        heights = [grid(room * share / sum(self.shares) - 2.5) for share in self.shares]
+
+        # Narrow fingers: the straps run on above the active, and the contact
+        # columns climb to reach them. The gate rails below stay clear.
+        if min(heights) < MIN_STRAP:
+            heights = [MIN_STRAP * share // min(self.shares) for share in self.shares]
+            top = base + sum(heights) + (count - 1) * STRAP_SPACE
+            for column in self.columns:
+                if not column.dummy:
+                    half_width = column.metal_width // 2
+                    self.half.add(layers.METAL1, db.Box(column.x - half_width, self.metal_top,
+                                                        column.x + half_width, top))
+        left = self.islands[1]["start"]
+        bottom = base
+        for index, net in enumerate(level_nets):
+            right = -(STRAP_SPACE // 2) if isinstance(levels[index], tuple) else 0
+            strap = db.Box(left, bottom, right, bottom + heights[index])
+            self.half.add(layers.METAL2, strap)
+            self.half_straps[net] = strap
+            bottom = strap.top + STRAP_SPACE
+        self.column_vias = {}
         for index, column in enumerate(self.columns):
             if column.dummy:
                 continue
-            half = self.strip_half_width(index, served[index])
-            right = 0 if column.x == 0 else column.x + half
-            strip = db.Box(column.x - half, self.metal_bottom, right, self.metal_top)
-            for layer in (layers.METAL2, layers.METAL3):
-                self.half.add(layer, strip)
-            for x in column.via_xs:
-                for y in self.via_ys:
-                    for layer in (layers.VIA1, layers.VIA2):
-                        self.half.add(layer, cut_box(x, y, VIA))
-                        self.column_cuts.setdefault((index, layer), []).append((x, y))
-            self.strips.append((index, strip, "up" if column.net == self.exits["up"] else "down"))
-
-    # GATE STACKS
-    # The downward strips cross the gate rail, so the rail is strapped on Metal4 through a
-    # stack of Via1, Via2 and Via3 between each two of them.
-    def _draw_gate_stacks(self):
-        net = next(iter(self.half_rails))
-        rail = self.half_rails[net]
-        y = rail.center().y
-        for column in self.columns:
-            if column.dummy or column.net != self.exits["up"]:
-                continue
-            if column.x - PAD_WIDTH // 2 < rail.left + METAL_OVER_VIA or column.x + VIA // 2 > rail.right:
-                continue
-            pad = db.Box(column.x - PAD_WIDTH // 2, rail.bottom, column.x + PAD_WIDTH // 2, rail.top)
-            for layer in (layers.METAL2, layers.METAL3):
-                self.half.add(layer, pad)
-            for layer in (layers.VIA1, layers.VIA2, layers.VIA3):
-                self.half.add(layer, cut_box(column.x, y, VIA))
-            self.stacks.append((column.x, y))
-        if not self.stacks:
-            raise ValueError(f"no room for a gate stack on the {net} rail")
-        shared = self.partner[net] == net
-        left = min(x for x, _ in self.stacks) - PAD_WIDTH // 2
-        right = 0 if shared else max(x for x, _ in self.stacks) + PAD_WIDTH // 2
-        strap = db.Box(left, y - GATE_STRAP // 2, right, y + GATE_STRAP // 2)
-        self.half.add(layers.METAL4, strap)
-        self.half_gate_straps = {net: strap}
+            strap = self.half_straps[column.net]
+            inner = db.Box(column.x, strap.bottom, column.x, strap.top).enlarged(0, -METAL_OVER_VIA)
+            for y in centred_positions(inner.bottom, inner.top, VIA, VIA + VIA_SPACE):
+                for x in column.via_xs:
+                    self.half.add(layers.VIA1, cut_box(x, y, VIA))
+                    self.column_vias.setdefault(index, []).append((x, y))
 
     # CURRENT
     def column_fingers(self):
@@ -441,33 +398,21 @@ class Row:
         return served
 
     def column_conductors(self, row):
-        """Contacts, Metal1, vias and strips of every column of the left half that carries current.
-        Beyond the active only the strips carry the column current, shared by their conductance."""
+        """Contacts, Metal1 and Via1 of every column of the left half that carries current."""
         conductors = []
-        served = self.column_fingers()
-        for index, strip, direction in self.strips:
-            column, fingers = self.columns[index], served[index]
-            where = f"{row} column {index} ({column.net}, {direction})"
-            width = strip.width() / 1000 if column.x != 0 else 2 * strip.width() / 1000
+        for index, fingers in sorted(self.column_fingers().items()):
+            column = self.columns[index]
+            where = f"{row} column {index} ({column.net})"
             contacts = len(column.contact_xs) * len(self.contact_ys)
-            via1 = self.column_cuts.get((index, layers.VIA1), [])
-            via2 = self.column_cuts.get((index, layers.VIA2), [])
-            if not via1 or not via2:
-                raise ValueError(f"{where} has no Via1 or no Via2")
-            whole = stacked([("Metal1", column.metal_width / 1000), ("Metal2", width), ("Metal3", width)])
-            beyond = stacked([("Metal2", width), ("Metal3", width)])
-            lateral = lateral_fraction([y for y in self.contact_ys for _ in column.contact_xs],
-                                       [y for _, y in via1])
-            share = lambda value: ((row, fingers * value),)
-            conductors += [
-                Conductor(f"{where}, contacts", "Cont", contacts, share(1.0)),
-                Conductor(f"{where}, Metal1 column", "Metal1", column.metal_width / 1000,
-                          share(max(lateral, whole["Metal1"]))),
-                Conductor(f"{where}, Via1", "Via1", len(via1), share(1.0)),
-                Conductor(f"{where}, Via2", "Via2", len(via2), share(beyond["Metal3"])),
-                Conductor(f"{where}, Metal2 strip", "Metal2", width, share(beyond["Metal2"])),
-                Conductor(f"{where}, Metal3 strip", "Metal3", width, share(beyond["Metal3"])),
-            ]
+            vias = self.column_vias.get(index, [])
+            conductors.append(Conductor(f"{where}, contacts", "Cont", contacts, ((row, fingers),)))
+            if not vias:
+                raise ValueError(f"{where} has no Via1")
+            conductors.append(Conductor(f"{where}, Via1", "Via1", len(vias), ((row, fingers),)))
+            contact_ys = [y for y in self.contact_ys for _ in column.contact_xs]
+            fraction = lateral_fraction(contact_ys, [y for _, y in vias])
+            conductors.append(Conductor(f"{where}, Metal1 column", "Metal1", column.metal_width / 1000,
+                                        ((row, fingers * fraction),)))
         return conductors
 
     @property
