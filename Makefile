@@ -110,32 +110,23 @@ check-core: all
 	  echo "$(cell): $$(grep '^source_drop_mv' build/source_drop_$(cell).txt)$(if $(DROP_LIMITS_$(cell)),, (not held)), \
 	    $$(grep '^side_imbalance_pct' build/source_drop_$(cell).txt), $$(tail -1 build/source_drop_$(cell).txt)";)
 
-# Every conductor on the device branches of each extracted cell must carry its mean current within
-# the limits at 105 C, at tt, ss and ff, at the quiescent bias and at the top of the bias grid.
-# Every cell is run, so that all verdicts are seen before the target fails.
-# Every contact and via array and the Metal1 of every column on a device branch against the
-# current density limits, at the quiescent bias and at the top of the sizing's bias grid, at
-# every corner.
+# The contacts, Via1 and Metal1 of every column on a device branch against the current density
+# limits, at the quiescent bias and at the top of the sizing's bias grid, at every corner. Every
+# cell is run, so that all verdicts are seen before the target fails.
+CURRENT_FAILS_AT ?= 1
 check-current: all
 	@$(SIGNOFF) extract signoff/driver.toml $(CELLS) > /dev/null
-	@failed=0; for cell in $(CELLS); do \
+	@worst=0; for cell in $(CELLS); do \
 	  $(PYTHON) -m aitch_bias.checks.current_density build/extracted/$$cell.spice --design designs/$$cell.toml \
-	    > build/current_density_$$cell.txt || failed=1; \
+	    > build/current_density_$$cell.txt; status=$$?; [ $$status -le $$worst ] || worst=$$status; \
 	  grep '^worst ' build/current_density_$$cell.txt | sed "s/^/$$cell: /"; \
 	  echo "$$cell: $$(tail -1 build/current_density_$$cell.txt)"; \
-	done; exit $$failed
+	done; [ $$worst -lt $(CURRENT_FAILS_AT) ]
 
 # The cells do not meet the limits yet (signoff/pending, project:check:current_density), so CI
-# runs the check and prints it, and fails only when the check cannot run.
-report-current: all
-	@$(SIGNOFF) extract signoff/driver.toml $(CELLS) > /dev/null
-	@for cell in $(CELLS); do \
-	  $(PYTHON) -m aitch_bias.checks.current_density build/extracted/$$cell.spice --design designs/$$cell.toml \
-	    > build/current_density_$$cell.txt; status=$$?; \
-	  grep '^worst ' build/current_density_$$cell.txt | sed "s/^/$$cell: /"; \
-	  echo "$$cell: $$(tail -1 build/current_density_$$cell.txt)"; \
-	  [ $$status -le 1 ] || exit 1; \
-	done
+# prints the check and fails only when it cannot run.
+report-current:
+	@$(MAKE) --no-print-directory check-current CURRENT_FAILS_AT=2
 
 # STUDIES
 study-transient: all

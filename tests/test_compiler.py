@@ -185,11 +185,8 @@ def test_lateral_fraction_by_hand():
     assert lateral_fraction([0, 2], [1]) == pytest.approx(0.5)
     # A sink beside each source passes the current straight through.
     assert lateral_fraction([0, 1], [0, 1]) == pytest.approx(0.0)
-    # Weights: 3 parts enter at 0 and 1 part at 10, all leave at 10, so 3/4 runs along.
-    assert lateral_fraction([(0, 3), (10, 1)], [10]) == pytest.approx(0.75)
-    assert lateral_fraction([(10, 1), (0, 3)], [10]) == pytest.approx(0.75)
-    # The larger of two unequal runs counts, whichever comes first along the line.
-    assert lateral_fraction([0, 10], [(1, 1), (11, 3)]) == pytest.approx(0.75)
-    assert lateral_fraction([0, 10], [(1, 3), (11, 1)]) == pytest.approx(0.5)
+    # Two unequal runs along one line; the larger counts, whichever comes first.
+    assert lateral_fraction([0, 1, 10], [2, 11]) == pytest.approx(2 / 3)
+    assert lateral_fraction([0, 9, 10], [1, 11]) == pytest.approx(1 / 2)
     with pytest.raises(ValueError):
         lateral_fraction([], [1])

@@ -2,24 +2,13 @@
 
 from dataclasses import dataclass
 
-METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
-CUTS = ("Cont", "Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2")
-
 
 @dataclass(frozen=True)
 class Conductor:
     name: str            # where it lies, for the report
-    layer: str           # one of METALS or CUTS
+    layer: str           # a metal or cut layer of the kit, such as Metal1 or Via1
     size: float          # metal: um across the current; cut layer: cuts in the array
     shares: tuple        # ((row, fingers), ...): the largest finger current of the row, times fingers
-
-    def __post_init__(self):
-        if self.layer not in METALS + CUTS:
-            raise ValueError(f"{self.name}: unknown layer {self.layer}")
-        if not self.size > 0:
-            raise ValueError(f"{self.name}: size {self.size} must be above 0")
-        if self.layer in CUTS and self.size != int(self.size):
-            raise ValueError(f"{self.name}: {self.size} is no whole count of {self.layer} cuts")
 
 
 @dataclass(frozen=True)
@@ -32,22 +21,16 @@ class Row:
 
 
 def lateral_fraction(sources, sinks):
-    """Largest current along a line, as a fraction of the whole, where the current enters at the
-    `sources` and leaves at the `sinks`. Each is a list of positions, taking equal shares, or of
-    (position, weight) pairs. A source and a sink at one position pass their current straight
-    through."""
-    def weighted(points):
-        pairs = [point if isinstance(point, tuple) else (point, 1.0) for point in points]
-        total = sum(weight for _, weight in pairs)
-        if not pairs or not total > 0:
-            raise ValueError("a line needs at least one place where current enters and one where it leaves")
-        return [(position, weight / total) for position, weight in pairs]
-
+    """Largest current along a line, as a fraction of the whole, where equal shares enter at the
+    `sources` positions and leave at the `sinks` positions. A source and a sink at one position
+    pass their current straight through."""
+    if not sources or not sinks:
+        raise ValueError("a line needs at least one place where current enters and one where it leaves")
     events = {}
-    for position, share in weighted(sources):
-        events[position] = events.get(position, 0.0) + share
-    for position, share in weighted(sinks):
-        events[position] = events.get(position, 0.0) - share
+    for position in sources:
+        events[position] = events.get(position, 0.0) + 1 / len(sources)
+    for position in sinks:
+        events[position] = events.get(position, 0.0) - 1 / len(sinks)
     running, largest = 0.0, 0.0
     for position in sorted(events):
         running += events[position]
