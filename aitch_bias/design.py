@@ -7,6 +7,7 @@ from pathlib import Path
 
 KIT = "ihp-sg13g2"
 GRID_UM = 0.005
+DRAIN_MA_PER_UM_MAX = 1.5
 
 DEVICES = {
     "sg13_lv_nmos": {"min_length_um": 0.13, "thick_oxide": False},
@@ -40,6 +41,8 @@ class CascodeCore:
     common_source: Pair
     cascode: Pair
     ratio: float
+    drain_ma_per_um: float = None   # common-source drain current, mA per um of gate, that a drawn cell's
+                                    # finger metal is drawn for (its design file's [layout])
 
 
 def on_grid(value):
@@ -94,7 +97,7 @@ def read_design(path):
         raise DesignError(f"{path}: not a valid TOML file ({error})") from None
 
 
-def core_from_table(data, where):
+def core_from_table(data, where, drawn=False):
     kit = data.get("kit")
     if kit != KIT:
         raise DesignError(f"{where}: unknown kit {kit!r}; only {KIT} is installed")
@@ -117,7 +120,17 @@ def core_from_table(data, where):
 
     if common_source.thick_oxide or not cascode.thick_oxide:
         raise DesignError(f"{where}: the common-source pair must be thin oxide and the cascode thick oxide")
-    return CascodeCore(cell, common_source, cascode, ratio)
+
+    layout = data.get("layout")
+    if layout is None and not drawn:
+        return CascodeCore(cell, common_source, cascode, ratio)
+    if not isinstance(layout, dict):
+        raise DesignError(f"{where}: [layout] is missing")
+    current = _number(layout, "drain_ma_per_um", f"{where} [layout]")
+    if current > DRAIN_MA_PER_UM_MAX:
+        raise DesignError(f"{where} [layout]: drain_ma_per_um {current} is above {DRAIN_MA_PER_UM_MAX}, "
+                          f"more than an sg13_lv_nmos carries")
+    return CascodeCore(cell, common_source, cascode, ratio, current)
 
 
 def load_cascode_core(path):
@@ -125,13 +138,13 @@ def load_cascode_core(path):
     data = read_design(path)
     stage = data.get("stage")
     if stage is None:
-        return core_from_table(data, str(path))
+        return core_from_table(data, str(path), drawn=True)
     if not isinstance(stage, str):
         raise DesignError(f"{path}: 'stage' must name a design file, not {stage!r}")
     if {"common_source", "cascode"} & set(data):
         raise DesignError(f"{path}: a core drawn from {stage} takes its sizes from there, not from its own tables")
     source = Path(path).parent / stage
     sized = read_design(source)
-    table = {"cell": data.get("cell"), "kit": data.get("kit"),
+    table = {"cell": data.get("cell"), "kit": data.get("kit"), "layout": data.get("layout"),
              "common_source": sized.get("common_source"), "cascode": sized.get("cascode")}
-    return core_from_table(table, f"{path} (sizes from {source})")
+    return core_from_table(table, f"{path} (sizes from {source})", drawn=True)

@@ -7,8 +7,8 @@ import pytest
 from aitch_bias import cli
 from aitch_bias.compiler import cascode_core, layers
 from aitch_bias.compiler.devices import PairSpec, mirrored_order, pair_fingers
-from aitch_bias.compiler.current import lateral_fraction
-from aitch_bias.design import DesignError, load_cascode_core
+from aitch_bias.compiler.current import CORNERS, column_ladder
+from aitch_bias.design import DesignError, core_from_table, load_cascode_core, read_design
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -157,7 +157,7 @@ def test_bad_design_writes_nothing(tmp_path, capsys, case, message):
 
 def test_design_limits():
     design = load_cascode_core(DESIGN)
-    assert design.common_source.fingers == 4 and design.cascode.fingers == 8
+    assert design.common_source.fingers == 8 and design.cascode.fingers == 16
     with pytest.raises(DesignError, match="below the sg13_hv_nmos minimum"):
         from aitch_bias.design import _pair
         _pair({"device": "sg13_hv_nmos", "finger_um": 4.0, "length_um": 0.445}, "test", 8.0)
@@ -166,27 +166,77 @@ def test_design_limits():
 
 def test_stage_core_takes_the_sized_stage():
     core = load_cascode_core(ROOT / "designs" / "stage_core.toml")
-    stage = load_cascode_core(ROOT / "designs" / "stage.toml")
+    stage = core_from_table(read_design(ROOT / "designs" / "stage.toml"), "stage.toml")
     assert core.cell == "stage_core"
     assert (core.common_source, core.cascode, core.ratio) == (stage.common_source, stage.cascode, stage.ratio)
 
 
 def test_centroid_separation_against_a_worked_sum():
-    # Common-source row of cascode_core, gate centres of side n from the centre line (nm):
-    # wide source column 360, gate 130, cascode node column 380, and so on, so the gates sit at
-    # 425, 935, 1785 and 2295 nm; their mean is 1360 nm and the sides lie 2720 nm apart.
+    # Common-source row of cascode_core: eight 2 um fingers a side, every column three contacts
+    # wide (840 nm of contacts, 110 nm to each gate), so the columns lie 130 + 220 + 840 = 1190 nm
+    # apart. The source column sits on the centre line, so the first gate of side n starts at
+    # 420 + 110 = 530 nm and its centre is at 595 nm; the gate centres run 595, 1785, ... 8925 nm,
+    # their mean is 595 + 3.5 * 1190 = 4760 nm and the sides lie 9520 nm apart.
     built = cascode_core.build(load_cascode_core(DESIGN))
-    assert built.separations["common source"] == pytest.approx(2720)
+    assert built.separations["common source"] == pytest.approx(9520)
 
 
 # CURRENT MAP
-def test_lateral_fraction_by_hand():
-    # Two sources of equal share at 0 and 2, one sink at 1: half flows each way.
-    assert lateral_fraction([0, 2], [1]) == pytest.approx(0.5)
-    # A sink beside each source passes the current straight through.
-    assert lateral_fraction([0, 1], [0, 1]) == pytest.approx(0.0)
-    # Two unequal runs along one line; the larger counts, whichever comes first.
-    assert lateral_fraction([0, 1, 10], [2, 11]) == pytest.approx(2 / 3)
-    assert lateral_fraction([0, 9, 10], [1, 11]) == pytest.approx(1 / 2)
-    with pytest.raises(ValueError):
-        lateral_fraction([], [1])
+def test_ladder_splits_between_two_paths_by_hand():
+    # All the current enters at y = 0 and leaves the strip at y = 1000, with a via at each end and
+    # Metal1 and Metal2 1 um wide between them: two paths, via then Metal2 (Rv + R2) or Metal1 then
+    # via (R1 + Rv). Metal1 carries (Rv + R2) / (2 Rv + R1 + R2) and the Metal2 strip the rest.
+    ladder = column_ladder([(0, 1)], [0, 1000], 1, [(0, 1000, 1000)], [(0, 1000, 1000)], exit_y=1000)
+    metal1 = max((c["Via1"] + c["Metal2"]) / (2 * c["Via1"] + c["Metal1"] + c["Metal2"]) for c in CORNERS.values())
+    metal2 = max((c["Via1"] + c["Metal1"]) / (2 * c["Via1"] + c["Metal1"] + c["Metal2"]) for c in CORNERS.values())
+    assert ladder.metal1 == (1000, pytest.approx(metal1, rel=1e-9))
+    assert ladder.metal2 == (1000, pytest.approx(metal2, rel=1e-9))
+    assert metal1 == pytest.approx(0.4996, abs=1e-4) and metal2 == pytest.approx(0.5006, abs=1e-4)
+
+
+def test_ladder_half_each_way_to_a_via_between_two_contacts():
+    ladder = column_ladder([(0, 1), (1000, 1)], [500], 2, [(0, 1000, 210)], [(400, 600, 210)], exit_y=600)
+    assert ladder.metal1 == (210, pytest.approx(0.5))
+    assert ladder.metal2 == (210, pytest.approx(1.0))
+
+
+def test_ladder_weights_a_row_by_its_contacts():
+    # Two contacts at y = 0 and one at y = 1000; the one via at 1000: Metal1 carries two thirds.
+    ladder = column_ladder([(0, 2), (1000, 1)], [1000], 2, [(0, 1000, 500)], [(900, 1100, 500)], exit_y=1100)
+    assert ladder.metal1 == (500, pytest.approx(2 / 3))
+
+
+def test_ladder_names_the_piece_with_the_most_current_per_width():
+    # The current grows along the strip toward its exit; the wide end carries all of it and the
+    # narrow start a third, so the narrow piece is the worse per width in one order, the wide
+    # piece in the other.
+    rows = [(0, 1), (500, 1), (1000, 1)]
+    narrow_first = column_ladder(rows, [0, 500, 1000], 1, [(0, 1000, 620)],
+                                 [(0, 600, 200), (600, 1200, 1000)], exit_y=1200)
+    assert narrow_first.metal2[0] == 200
+    wide_first = column_ladder(rows, [0, 500, 1000], 1, [(0, 1000, 620)],
+                               [(0, 600, 1000), (600, 1200, 200)], exit_y=1200)
+    assert wide_first.metal2 == (200, pytest.approx(1.0))
+
+
+def test_ladder_through_via2_carries_little_along_the_strip():
+    ladder = column_ladder([(0, 1), (1000, 1)], [0, 1000], 2, [(0, 1000, 620)], [(0, 1000, 610)],
+                           sinks=[0, 1000], sink_cuts=2)
+    assert ladder.metal1[1] < 0.01 and ladder.metal2[1] < 0.01
+
+
+@pytest.mark.parametrize("arguments, reason", [
+    (dict(contacts=[], vias=[0]), "contacts and Via1"),
+    (dict(contacts=[(0, 1)], vias=[]), "contacts and Via1"),
+    (dict(contacts=[(2000, 1)], vias=[0]), "outside the column"),
+    (dict(contacts=[(0, 1)], vias=[0], exit_y=500), "not an end"),
+    (dict(contacts=[(0, 1)], vias=[0], exit_y=1000, sinks=[0], sink_cuts=1), "one of them"),
+    (dict(contacts=[(0, 1)], vias=[0], exit_y=None), "one of them"),
+    (dict(contacts=[(0, 1)], vias=[0], strip=[(0, 300, 200), (600, 1000, 200)]), "gap"),
+])
+def test_ladder_refuses_what_it_cannot_solve(arguments, reason):
+    values = dict(contacts=[(0, 1)], vias=[0], cuts=1, metal1=[(0, 1000, 210)], strip=[(0, 1000, 210)],
+                  exit_y=1000)
+    values.update(arguments)
+    with pytest.raises(ValueError, match=reason):
+        column_ladder(**values)

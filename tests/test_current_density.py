@@ -332,8 +332,9 @@ def test_an_unknown_layer_in_the_map_is_an_error(capsys, tmp_path, monkeypatch):
 
 
 # END TO END
-def drain_columns(gds, net):
-    """Via1 cuts on every Metal1 column of `net` outside the thick oxide, that is, in the common-source row."""
+def drain_columns(gds, net, cut=layers.VIA1):
+    """Cuts of `cut` on every Metal1 column of `net` outside the thick oxide, that is, in the
+    common-source row."""
     layout = db.Layout()
     layout.read(str(gds))
     top = layout.top_cell()
@@ -356,7 +357,7 @@ def drain_columns(gds, net):
     assert found is not None, f"no net {net} in {gds}"
 
     thick = db.Region(top.begin_shapes_rec(layout.layer(*layers.THICKGATEOX))).merged()
-    vias = db.Region(top.begin_shapes_rec(layout.layer(*layers.VIA1)))
+    vias = db.Region(top.begin_shapes_rec(layout.layer(*cut)))
     counts = []
     for column in extraction.shapes_of_net(found, stack[0], True).merged().each():
         column = db.Region(column)
@@ -407,3 +408,11 @@ def test_drain_column_via1_against_a_hand_count(capsys, tmp_path):
         assert float(row["current_ma"]) == pytest.approx(2e3 * finger, rel=1e-6)
         assert float(row["share_pct"]) == pytest.approx(100 * 2e3 * finger / (0.4 * cuts), rel=1e-6)
     assert figure(output, "via1_share_pct") >= max(float(row["share_pct"]) for row in rows) - 1e-3
+
+    # The Via2 that the map gives each source column of the common-source row are the ones drawn
+    # over its Metal1 (the source strips carry their current up to the Metal3 sheet).
+    with (tmp_path / "runs" / "conductors.csv").open() as table:
+        mapped = sorted({float(row["size"]) for row in csv.DictReader(table)
+                         if row["layer"] == "Via2" and re.match(r"cs column \d+ \(vss\)", row["conductor"])})
+    drawn = sorted(set(drain_columns(build / "gds" / "cascode_core.gds", "vss", layers.VIA2)) - {0})
+    assert mapped and mapped == drawn, (mapped, drawn)

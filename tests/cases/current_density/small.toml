@@ -13,3 +13,6 @@ device = "sg13_hv_nmos"
 ratio = 1
 finger_um = 4.0
 length_um = 0.45
+
+[layout]
+drain_ma_per_um = 0.15
