@@ -12,7 +12,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 LEFS := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all views models test size size-shunt size-smoke study-stage check check-guard check-mirror check-core check-current report-current study-transient clean
+.PHONY: all views models test size size-shunt size-smoke study-stage check check-guard check-mirror check-core check-current study-transient clean
 
 MODELS := build/models/transformer.spice build/models/inductor.spice
 
@@ -67,7 +67,7 @@ study-stage:
 test: size-smoke
 	$(PYTHON) -m pytest -q tests
 
-check: all test check-mirror check-core report-current
+check: all test check-mirror check-core check-current
 	$(SIGNOFF) run signoff/driver.toml
 	@echo "OPEN ITEMS (signoff/pending)"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending
@@ -91,18 +91,20 @@ check-mirror:
 # The halves of every extracted cell must carry the same wiring capacitance and draw the same
 # current. The common-source sources of the two cores must sit within 4 mV of the vss pin at
 # the bias of the transient study; stage_core's drop is printed but not held (design review M4).
+# The coupling across the cascode of the sized stage sets its least k: about 16 fF takes k to 1
+# at ff, and 10 fF keeps k at 1.2 with the couplings scaled by 1.5 (design review, E2 and M10).
 CORE_LIMITS := --max-imbalance-pct 0.1
 DROP_LIMITS_cascode_core := --max-mv 4
 DROP_LIMITS_cascode_core_1um := --max-mv 4
+COUPLING_LIMITS_stage_core := --couplings d1p:dp:10,d1n:dn:10
 
 check-core: all
 	@$(SIGNOFF) extract signoff/driver.toml $(CELLS) > /dev/null
-	@for cell in $(CELLS); do \
-	  $(PYTHON) -m aitch_bias.extracted wiring build/extracted/$$cell.spice --cell $$cell \
-	    --pairs dp:dn:0.5,d1p:d1n:0.3,gp:gn:0.3 > build/wiring_$$cell.txt \
-	    || { cat build/wiring_$$cell.txt; exit 1; }; \
-	  echo "$$cell: $$(tail -1 build/wiring_$$cell.txt)"; \
-	done
+	@$(foreach cell,$(CELLS),\
+	  $(PYTHON) -m aitch_bias.extracted wiring build/extracted/$(cell).spice --cell $(cell) \
+	    --pairs dp:dn:0.5,d1p:d1n:0.3,gp:gn:0.3 $(COUPLING_LIMITS_$(cell)) > build/wiring_$(cell).txt \
+	    || { cat build/wiring_$(cell).txt; exit 1; }; \
+	  echo "$(cell): $$(grep 'coupling_ff' build/wiring_$(cell).txt | tr '\n' ' ')$$(tail -1 build/wiring_$(cell).txt)";)
 	@$(foreach cell,$(CELLS),\
 	  $(PYTHON) -m aitch_bias.extracted source-drop build/extracted/$(cell).spice --cell $(cell) \
 	    $(CORE_LIMITS) $(DROP_LIMITS_$(cell)) --run build/studies/source_drop/$(cell)_extracted \
@@ -110,10 +112,9 @@ check-core: all
 	  echo "$(cell): $$(grep '^source_drop_mv' build/source_drop_$(cell).txt)$(if $(DROP_LIMITS_$(cell)),, (not held)), \
 	    $$(grep '^side_imbalance_pct' build/source_drop_$(cell).txt), $$(tail -1 build/source_drop_$(cell).txt)";)
 
-# The contacts, Via1 and Metal1 of every column on a device branch against the current density
-# limits, at the quiescent bias and at the top of the sizing's bias grid, at every corner. Every
-# cell is run, so that all verdicts are seen before the target fails.
-CURRENT_FAILS_AT ?= 1
+# Every conductor on a device branch against the current density limits, at the quiescent bias
+# and at the top of the sizing's bias grid, at every corner. Every cell is run, so that all
+# verdicts are seen before the target fails.
 check-current: all
 	@$(SIGNOFF) extract signoff/driver.toml $(CELLS) > /dev/null
 	@worst=0; for cell in $(CELLS); do \
@@ -121,12 +122,7 @@ check-current: all
 	    > build/current_density_$$cell.txt; status=$$?; [ $$status -le $$worst ] || worst=$$status; \
 	  grep '^worst ' build/current_density_$$cell.txt | sed "s/^/$$cell: /"; \
 	  echo "$$cell: $$(tail -1 build/current_density_$$cell.txt)"; \
-	done; [ $$worst -lt $(CURRENT_FAILS_AT) ]
-
-# The cells do not meet the limits yet (signoff/pending, project:check:current_density), so CI
-# prints the check and fails only when it cannot run.
-report-current:
-	@$(MAKE) --no-print-directory check-current CURRENT_FAILS_AT=2
+	done; [ $$worst -eq 0 ]
 
 # STUDIES
 study-transient: all

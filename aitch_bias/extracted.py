@@ -242,12 +242,15 @@ def pex_figure(report, cell):
 
 def run_wiring(arguments):
     pairs = parse_pairs(arguments.pairs) if arguments.pairs else []
+    couplings = parse_pairs(arguments.couplings) if arguments.couplings else []
     cell = read_cell(arguments.netlist, arguments.cell)
     reading = wiring(cell)
-    for first, second, _ in pairs:
+    for first, second, _ in pairs + couplings:
         for net in (first, second):
             if net not in reading.nets:
                 raise ExtractedError(f"net {net} of pair {first}:{second} is not in {cell.name}")
+        if first == second:
+            raise ExtractedError(f"pair {first}:{second} names one net twice")
 
     print(f"{cell.name} in {cell.path}: {reading.capacitors} capacitors on {len(reading.nets)} nets")
     for net in reading.nets:
@@ -273,7 +276,7 @@ def run_wiring(arguments):
         if simulated.is_file() and simulated.read_bytes() != cell.path.read_bytes():
             print(f"  note: {simulated}, which that run extracted, differs from {cell.path}")
 
-    if not pairs:
+    if not pairs and not couplings:
         return 0
     failed = False
     for first, second, limit in pairs:
@@ -281,6 +284,12 @@ def run_wiring(arguments):
         passed = difference <= limit + 1e-9
         failed |= not passed
         print(f"{first}:{second} difference_ff = {difference:.3f}, limit {limit:g}, "
+              f"{'pass' if passed else 'FAIL'}")
+    for first, second, limit in couplings:
+        coupling = reading.pairs.get(tuple(sorted((first, second))), 0.0)
+        passed = coupling <= limit + 1e-9
+        failed |= not passed
+        print(f"{first}:{second} coupling_ff = {coupling:.3f}, at most {limit:g}, "
               f"{'pass' if passed else 'FAIL'}")
     print("WIRING FAIL" if failed else "WIRING PASS")
     return 1 if failed else 0
@@ -473,6 +482,7 @@ def main(argv=None):
     wiring_parser.add_argument("netlist")
     wiring_parser.add_argument("--cell", default="cascode_core")
     wiring_parser.add_argument("--pairs", help="P:N:LIMIT_FF,... largest difference of two nets' wiring")
+    wiring_parser.add_argument("--couplings", help="A:B:LIMIT_FF,... largest capacitance between two nets")
     wiring_parser.add_argument("--report", default=str(REPORT), help="signoff report with the pex figure")
 
     drop_parser = commands.add_parser("source-drop", help="source drop of the common-source devices")

@@ -153,7 +153,7 @@ Drawing the two sides as mirror images (W2) changed the Array compiler section o
      - critical
      - The straps and via arrays are drawn to the layout rules, not to the current density limits of the SG13G2 Process Specification, section 2.15 (0.4 mA a Via1 or Via2). At 3 µm fingers each common-source drain column of stage_core has a single Via1 (its cascode node strap is 0.6 µm tall), which at the sized bias carries two fingers' current, about 1.4 mA (the source-drop reading of stage_core gives 33.78 mA for both sides, 24 fingers a side). The cascode columns have two Via1 each, about 0.38 mA a via at the sized bias and 0.6 mA at VG1 = 1.3 V (56.39 mA), by calculation from the same readings.
      - Size every strap, line and via array from its branch current at the top of the bias curve. Drain columns of the common-source row need two Via1 columns or a taller strap.
-     - Open. ``make check-current`` (aitch_bias/checks/current_density.py) holds the contacts, Metal1 and Via1 of every column to section 2.15 at the quiescent bias and the top of the bias grid at tt, ss and ff. Every cell fails it (stage_core: one Via1 a drain column at 458%, its Metal1 at 727%, doc/cascode_core.md, Current density), and ``make check`` prints it without failing while signoff/pending holds the row. A drawing with strips along every column passed it and was reverted (M10 to M15). The planted single-via fault waits for a drawing that passes.
+     - Mended. ``make check-current`` (aitch_bias/checks/current_density.py) holds the contacts, Via1, Metal1 and Metal2 strip of every column, the Via2 of the common-source sources and the sheet, plate and bus beyond the strips to section 2.15 at the quiescent bias and the top of the bias grid at tt, ss and ff, with the current along each column's metals from a ladder at the kit's typical and high-end resistances. Every cell passes on the drawing of doc/cascode_core.md (Layout), stage_core at 96% on the Via1 and Via2 of its source columns and 95% on its drain strips. The planted fault drain_via1_single (one Via1 a drain column, as the straps drawing had) fails it at 473% on stage_core. The currents under RF drive wait for the power bench (signoff/pending, project:check:current_density:drive).
    * - M3
      - major
      - Each side's gate was fed through the Via1 row under a single input line, and the gate rail carried the rest, which doubled the series input resistance at 24 GHz. The input transformer steps the gate down to a few ohms (W4), so this was the largest single loss in the extracted stage.
@@ -163,7 +163,7 @@ Drawing the two sides as mirror images (W2) changed the Array compiler section o
      - major
      - The 4 mV source drop is met only on the small cores. stage_core reads 4.86 mV at the bias of the transient cost study, 6.92 mV at the sized bias and 11.55 mV at VG1 = 1.3 V, with 2.9% less current than the schematic at the sized bias (doc/cascode_core.md, Source drop). The drop lies mostly in each source column (contacts, Via1 and Via2), since it varies by only 1.2 mV along the row.
      - Fewer ohms a column (more Via1 rows, a taller source strap, an upper-metal vss plate with via arrays along the strap). A limit for the sized stage must come from the S21 and P1dB it costs.
-     - Open. ``make check-core`` prints the drop of stage_core and does not hold it.
+     - Open. ``make check-core`` prints the drop of stage_core and does not hold it. On the present finger metal it reads 6.81 mV at the bias of the transient cost study and 9.73 mV at the sized bias, now mostly along the Metal3 sheet to the pin on the centre line (M14, doc/cascode_core.md, Source drop).
    * - M5
      - major
      - With vss pins at both cell edges the extraction anchored the port at one of them, so the extracted p and n sides saw different source resistance and drew different currents (1.8% on stage_core at 0.9 V), an imbalance that the layout does not have and that neither the mirror check nor the wiring check sees.
@@ -344,17 +344,17 @@ To meet the current density check the compiler drew every column with a Metal2 a
      - major
      - The check shared a column's current between stacked strips by sheet conductance, as if the vias had no resistance. With 9 Ω a Via2 (the kit's typical figure) and three or four cuts a column, Metal3 takes about 11% and Metal2 carries 2.69 and 2.73 mA/µm in the two rows of stage_core against 2.0, where the check read 79% and 85%.
      - Solve each column as a ladder of its metals and vias with the kit's sheet and via resistance.
-     - Open. The stacked-strip model left with the reverted drawing; the straps drawing's map holds Metal1 and Via1 only, where the ladder agrees with or lies under the check.
+     - Mended. The map takes the current along each column's Metal1 and Metal2 from a ladder of the two metals and the vias between them, solved at the kit's typical and high-end sheet and via resistance, the larger counting (aitch_bias/compiler/current.py, with hand-calculated cases in tests/test_compiler.py). The present drawing stacks no metal above Metal2 along a column, so no Metal3 share is assumed.
    * - M13
      - major
      - The map is the compiler's own list of what it meant to draw. A compiler edit that drops Metal3 and Via2 from every cascode column stayed clean in DRC, LVS and the mirror check, and the current density check printed PASS with unchanged figures.
      - Count the cuts and widths of the map from the GDS, or hold the map to the GDS, and plant that case as a fault.
-     - Open. The end-to-end test holds the Via1 count of each drain column to the GDS; the other conductors are not held to it.
+     - Open in part. The map is written by the drawing code as it places each cut, and the end-to-end test holds the Via1 of each common-source drain column and the Via2 of each source column to the built GDS. Metal widths, the cascode columns and the plates are not held to the GDS.
    * - M14
      - major
      - The vss bus under the row was mapped as a conductor as wide as the cell carrying the current straight down to the pin, but the extracted port sits on the centre line and the side current runs along the bus, which at 0.48 µm of Metal2 and Metal3 carries about 2.2 mA against 29.85 mA a side at ff. The common-source drop of stage_core rose from 5.15 to 9.10 mV.
      - Count the current along the bus to the port or to stated tie points, or make the bus taller, and say in the LEF and the cell note how a block must tie vss and dp.
-     - Open. The attempt added 1.5 µm of room under the row (2.94 to 5.08 mV) before it was reverted; the map did not count the current along the bus.
+     - Open. The present drawing takes the common-source sources up to a Metal3 sheet from edge to edge instead of a bus under the row. The map counts the sheet as carrying each side's current straight down to the bottom edge, which holds only where a block ties vss along that edge (doc/cascode_core.md, Ports); the LEF does not say so, and toward the single pin the drop of stage_core grows to 6.81 mV (M4).
    * - M15
      - major
      - The node bus of the attempt joined d1 and s2. Split for the interstage spiral, each half carries the whole side current to the spiral's lead, which needs 10.0 µm (lead at one end) or 5.0 µm (lead in the middle) of Metal2 and Metal3 against 2.73 µm drawn, by calculation.

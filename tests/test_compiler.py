@@ -1,3 +1,4 @@
+import dataclasses
 import re
 from pathlib import Path
 
@@ -147,6 +148,10 @@ def test_lef_pins_match_gds_labels(built, path):
     ("stage_absent.toml", "nostage.toml: cannot read the design file"),
     ("stage_with_tables.toml", "takes its sizes from there, not from its own tables"),
     ("stage_not_a_name.toml", "'stage' must name a design file"),
+    ("layout_missing.toml", "[layout] is missing"),
+    ("layout_garbled.toml", "'drain_ma_per_um' must be a number"),
+    ("layout_too_high.toml", "drain_ma_per_um 1.6 is above 1.5"),
+    ("layout_undrawable.toml", "cannot draw cascode_core: cascode_core: no strips of the common-source row carry 9.6 mA"),
 ])
 def test_bad_design_writes_nothing(tmp_path, capsys, case, message):
     out = tmp_path / "out"
@@ -240,3 +245,39 @@ def test_ladder_refuses_what_it_cannot_solve(arguments, reason):
     values.update(arguments)
     with pytest.raises(ValueError, match=reason):
         column_ladder(**values)
+
+
+# FINGER METAL
+def test_one_source_via_column_up_to_its_limit():
+    # stage_core's 2 um fingers hold five Via1 rows along a source column, 2.0 mA at 0.4 mA a cut:
+    # a design current of 0.5 mA/um (two fingers, 2.0 mA) is carried by one via column, and a
+    # current just above it needs two, which leave room for the drain strips only in a wider column.
+    core = load_cascode_core(ROOT / "designs" / "stage_core.toml")
+    lower, contacts, _, _ = cascode_core.finger_metal(dataclasses.replace(core, drain_ma_per_um=0.5))
+    assert (lower["vss"].via_columns, contacts) == (1, 2)
+    lower, contacts, _, _ = cascode_core.finger_metal(dataclasses.replace(core, drain_ma_per_um=0.502))
+    assert (lower["vss"].via_columns, contacts) == (2, 3)
+
+
+def test_every_column_is_within_its_limits_at_the_design_current():
+    for name in ("cascode_core", "cascode_core_1um", "stage_core"):
+        core = load_cascode_core(ROOT / "designs" / f"{name}.toml")
+        built = cascode_core.build(core)
+        finger = {"cs": core.drain_ma_per_um * core.common_source.finger_um,
+                  "cas": core.drain_ma_per_um * core.common_source.width_um / core.cascode.width_um
+                  * core.cascode.finger_um}
+        columns = [conductor for conductor in built.conductors if " column " in conductor.name]
+        assert {conductor.layer for conductor in columns} == {"Cont", "Via1", "Metal1", "Metal2", "Via2"}
+        for row in ("cs", "cas"):
+            shares = cascode_core.design_shares([c for c in columns if c.name.startswith(f"{row} ")], finger[row])
+            assert max(shares) <= cascode_core.DESIGN_SHARE + 1e-9, (name, row, max(shares))
+
+
+def test_cascode_strips_overlap_no_further_than_the_current_needs():
+    # A lighter design current lets the cascode strips stop shorter, so d1 and dp overlap less.
+    core = load_cascode_core(ROOT / "designs" / "stage_core.toml")
+    _, _, upper, _ = cascode_core.finger_metal(core)
+    _, _, lighter, _ = cascode_core.finger_metal(dataclasses.replace(core, drain_ma_per_um=0.3))
+    assert lighter["dp"].reach < upper["dp"].reach
+    assert upper["dp"].reach == upper["d1p"].reach and upper["dp"].exit == "top" and upper["d1p"].exit == "bottom"
+

@@ -67,7 +67,30 @@ def test_wiring_pairs(capsys, tmp_path, pairs, code, verdicts):
     assert output.rstrip().endswith("WIRING PASS" if code == 0 else "WIRING FAIL")
 
 
+# Couplings of wiring_sums.spice: dp-dn 1.5 (two capacitors), d1p-d1n 2.0, d1p-vg2 0.5, and none
+# between gp and dp.
+@pytest.mark.parametrize("couplings, code, verdicts", [
+    ("dp:dn:1.5", 0, ["dp:dn coupling_ff = 1.500, at most 1.5, pass"]),
+    ("dn:dp:1.49", 1, ["dn:dp coupling_ff = 1.500, at most 1.49, FAIL"]),
+    ("d1p:vg2:0.6,d1p:d1n:1.99", 1, ["coupling_ff = 0.500, at most 0.6, pass",
+                                     "coupling_ff = 2.000, at most 1.99, FAIL"]),
+    ("d1n:d1p:2.01,vg2:d1p:0.49", 1, ["coupling_ff = 2.000, at most 2.01, pass",
+                                      "coupling_ff = 0.500, at most 0.49, FAIL"]),
+    ("gp:dp:0", 0, ["gp:dp coupling_ff = 0.000, at most 0, pass"]),
+])
+def test_wiring_couplings(capsys, tmp_path, couplings, code, verdicts):
+    result, output = run(capsys, "wiring", SUMS, "--couplings", couplings, "--report", tmp_path / "none.json")
+    assert result == code
+    for verdict in verdicts:
+        assert verdict in output
+    assert output.rstrip().endswith("WIRING PASS" if code == 0 else "WIRING FAIL")
+
+
 @pytest.mark.parametrize("argv, reason", [
+    ([SUMS, "--couplings", "d1p:dq:10"], "net dq of pair d1p:dq is not in cascode_core"),
+    ([SUMS, "--couplings", "dp:dp:10"], "names one net twice"),
+    ([SUMS, "--couplings", "d1p:dp"], "is not P:N:LIMIT"),
+    ([SUMS, "--couplings", "d1p:dp:-1"], "must be a finite number"),
     ([CASES / "wiring_unmapped.spice"], "node a_120_n40# of cascode_core belongs to no net"),
     ([CASES / "wiring_garbled.spice"], "value '0..6f' is not a number"),
     ([CASES / "missing.spice"], "no netlist"),

@@ -28,7 +28,7 @@ Main job, every netlist, GDS, LEF and transformer model from source into build/:
 
     python3 -m pip install ".[test]" && make
 
-Tests, a short sizing run of 8 trials, the unit tests, the mirror and core checks, the current density report, the
+Tests, a short sizing run of 8 trials, the unit tests, the mirror, core and current density checks, the
 whole `signoff run signoff/driver.toml`, then the open items:
 
     python3 -m pip install ".[test]" && make check
@@ -64,9 +64,8 @@ whole `signoff run signoff/driver.toml`, then the open items:
 | `aitch-bias evaluate designs/stage.toml --views fingers,prelayout0,extracted` | the same without the model's layout allowance, and on the extracted stage_core (after `make check-core`) |
 | `make check-guard` | the guard ring rule on every cell, drawn afresh |
 | `make check-mirror` | side n of every cell against the mirror image of side p, on every layer and pair of nets |
-| `make check-core` | extracts both cells; wiring capacitance of each pair of nets and the common-source drop at the quiescent bias, against their limits |
-| `make check-current` | extracts every cell; the mean current of the contacts, Metal1 and Via1 of every column against the current density limits, at the quiescent bias and the top of the bias grid at tt, ss and ff |
-| `make report-current` | the same, printed without failing on an unmet limit (signoff/pending), as `make check` runs it |
+| `make check-core` | extracts every cell; wiring capacitance of each pair of nets and the common-source drop at the quiescent bias, against their limits |
+| `make check-current` | extracts every cell; the mean current of every contact, via, strip, sheet and plate on a device branch against the current density limits, at the quiescent bias and the top of the bias grid at tt, ss and ff; fails a cell above a limit |
 | `make study-transient` | times a 5 ns, 24 GHz transient of the extracted core at every corner, with repeats, and reads its gate and drain capacitance |
 
 ## Benches and study decks

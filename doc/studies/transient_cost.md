@@ -1,6 +1,6 @@
 # Transient cost of the extracted cascode core
 
-The cell cascode_core is the RF core that both blocks share, without feedback or bias network. Each side has a common-source device of 4 sg13_lv_nmos fingers (4 µm, L = 0.13 µm) under a cascode of 8 sg13_hv_nmos fingers (4 µm, L = 0.45 µm), every finger its own rfmode=1 instance, and each pair has a dummy finger at either end. We timed a 24 GHz transient of its extracted netlist, with RC parasitics, before the power bench is written, because the architecture (Run budget) asks that the staircase be cut to fit the measured cost.
+The cell cascode_core is the RF core that both blocks share, without feedback or bias network. As timed here, each side had a common-source device of 4 sg13_lv_nmos fingers (4 µm, L = 0.13 µm) under a cascode of 8 sg13_hv_nmos fingers (4 µm, L = 0.45 µm), every finger its own rfmode=1 instance, and each pair has a dummy finger at either end. We timed a 24 GHz transient of its extracted netlist, with RC parasitics, before the power bench is written, because the architecture (Run budget) asks that the staircase be cut to fit the measured cost.
 
 ## Bench
 
@@ -20,7 +20,7 @@ Every run has its own folder under build/studies/transient_cost/, named below, h
 
 ## Results
 
-All figures are of the mirrored drawing of the core (doc/cascode_core.md), from `make study-transient` on an otherwise idle machine. The tt runs were made four times each (the folders with the suffixes _1 to _3 are the repeats).
+All figures are of the mirrored drawing of the core with Metal2 straps and 4 µm fingers, as it stood up to commit ac4a6cc, from `make study-transient` on an otherwise idle machine. The cell is now drawn in 2 µm fingers with finger metal sized to the current density limits (doc/cascode_core.md), and the study has not been repeated on it. The tt runs were made four times each (the folders with the suffixes _1 to _3 are the repeats).
 
 | run | netlist | corner | time points | wall time (s) | ms per point |
 |---|---|---|---|---|---|
