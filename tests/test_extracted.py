@@ -50,36 +50,26 @@ def test_pex_figure_agrees_and_differs(capsys):
     assert "pex_wiring_ff = 17.280" in output and "disagrees" in output
 
 
-@pytest.mark.parametrize("pairs, code, verdicts", [
-    ("d1p:d1n:0.3", 0, ["difference_ff = 0.290, limit 0.3, pass"]),        # p larger, inside
-    ("gp:gn:0.3", 0, ["difference_ff = 0.290, limit 0.3, pass"]),          # n larger, inside
-    ("dp:dn:0.3", 1, ["difference_ff = 0.310, limit 0.3, FAIL"]),          # p larger, past
-    ("gp:gn:0.28", 1, ["difference_ff = 0.290, limit 0.28, FAIL"]),        # n larger, past
-    ("dn:dp:0.32", 0, ["difference_ff = 0.310, limit 0.32, pass"]),
-    ("d1n:d1p:0.28", 1, ["difference_ff = 0.290, limit 0.28, FAIL"]),
-    ("dp:dn:0.32,gp:gn:0.28", 1, ["limit 0.32, pass", "limit 0.28, FAIL"]),
-])
-def test_wiring_pairs(capsys, tmp_path, pairs, code, verdicts):
-    result, output = run(capsys, "wiring", SUMS, "--pairs", pairs, "--report", tmp_path / "none.json")
-    assert result == code
-    for verdict in verdicts:
-        assert verdict in output
-    assert output.rstrip().endswith("WIRING PASS" if code == 0 else "WIRING FAIL")
-
-
 # Couplings of wiring_sums.spice: dp-dn 1.5 (two capacitors), d1p-d1n 2.0, d1p-vg2 0.5, and none
 # between gp and dp.
-@pytest.mark.parametrize("couplings, code, verdicts", [
-    ("dp:dn:1.5", 0, ["dp:dn coupling_ff = 1.500, at most 1.5, pass"]),
-    ("dn:dp:1.49", 1, ["dn:dp coupling_ff = 1.500, at most 1.49, FAIL"]),
-    ("d1p:vg2:0.6,d1p:d1n:1.99", 1, ["coupling_ff = 0.500, at most 0.6, pass",
-                                     "coupling_ff = 2.000, at most 1.99, FAIL"]),
-    ("d1n:d1p:2.01,vg2:d1p:0.49", 1, ["coupling_ff = 2.000, at most 2.01, pass",
-                                      "coupling_ff = 0.500, at most 0.49, FAIL"]),
-    ("gp:dp:0", 0, ["gp:dp coupling_ff = 0.000, at most 0, pass"]),
+@pytest.mark.parametrize("option, limits, code, verdicts", [
+    ("--pairs", "d1p:d1n:0.3", 0, ["difference_ff = 0.290, limit 0.3, pass"]),        # p larger, inside
+    ("--pairs", "gp:gn:0.3", 0, ["difference_ff = 0.290, limit 0.3, pass"]),          # n larger, inside
+    ("--pairs", "dp:dn:0.3", 1, ["difference_ff = 0.310, limit 0.3, FAIL"]),          # p larger, past
+    ("--pairs", "gp:gn:0.28", 1, ["difference_ff = 0.290, limit 0.28, FAIL"]),        # n larger, past
+    ("--pairs", "dn:dp:0.32", 0, ["difference_ff = 0.310, limit 0.32, pass"]),
+    ("--pairs", "d1n:d1p:0.28", 1, ["difference_ff = 0.290, limit 0.28, FAIL"]),
+    ("--pairs", "dp:dn:0.32,gp:gn:0.28", 1, ["limit 0.32, pass", "limit 0.28, FAIL"]),
+    ("--couplings", "dp:dn:1.5", 0, ["dp:dn coupling_ff = 1.500, at most 1.5, pass"]),
+    ("--couplings", "dn:dp:1.49", 1, ["dn:dp coupling_ff = 1.500, at most 1.49, FAIL"]),
+    ("--couplings", "d1p:vg2:0.6,d1p:d1n:1.99", 1, ["coupling_ff = 0.500, at most 0.6, pass",
+                                                    "coupling_ff = 2.000, at most 1.99, FAIL"]),
+    ("--couplings", "d1n:d1p:2.01,vg2:d1p:0.49", 1, ["coupling_ff = 2.000, at most 2.01, pass",
+                                                     "coupling_ff = 0.500, at most 0.49, FAIL"]),
+    ("--couplings", "gp:dp:0", 0, ["gp:dp coupling_ff = 0.000, at most 0, pass"]),
 ])
-def test_wiring_couplings(capsys, tmp_path, couplings, code, verdicts):
-    result, output = run(capsys, "wiring", SUMS, "--couplings", couplings, "--report", tmp_path / "none.json")
+def test_wiring_limits(capsys, tmp_path, option, limits, code, verdicts):
+    result, output = run(capsys, "wiring", SUMS, option, limits, "--report", tmp_path / "none.json")
     assert result == code
     for verdict in verdicts:
         assert verdict in output
