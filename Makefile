@@ -91,8 +91,9 @@ check-mirror:
 # The halves of every extracted cell must carry the same wiring capacitance and draw the same
 # current. The common-source sources of the two cores must sit within 4 mV of the vss pin at
 # the bias of the transient study; stage_core's drop is printed but not held (design review M4).
-# The coupling across the cascode of the sized stage sets its least k: about 16 fF takes k to 1
-# at ff, and 10 fF keeps k at 1.2 with the couplings scaled by 1.5 (design review, E2 and M10).
+# The coupling from d1p to dp sets the least k of the sized stage. The 10 fF limit came from the
+# first review of the finger metal; the second found it too loose under E2's margin (design
+# review, M16), and it is kept only because a limit is never eased.
 CORE_LIMITS := --max-imbalance-pct 0.1
 DROP_LIMITS_cascode_core := --max-mv 4
 DROP_LIMITS_cascode_core_1um := --max-mv 4

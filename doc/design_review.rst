@@ -334,12 +334,12 @@ To meet the current density check the compiler drew every column with a Metal2 a
      - critical
      - The strips of the cascode row run side by side on two layers over every finger, and the coupling from d1p to dp of stage_core rose from 6.6 to 30.6 fF. On the sized stage the least k over tt, ss, ff and the bias grid fell from 2.760 to 0.901 with the allowance and from 2.026 to 0.560 without it (ff, quiescent point, 16.25 GHz), and S21 at ss from 3.10 to −0.82 dB. Restoring that one coupling to 6.6 fF brought k back to 2.298 and 3.005; k was 1.089 at 19 fF and 0.924 at 22 fF. Cheap cuts (strips ending at their last via, the output plate moved up, no Metal3 in the cascode row) left 19 to 27 fF.
      - A cascode row arranged so that d1p and dp do not run side by side over the fingers, at roughly 16 fF or less (10 fF with the 1.5 times coupling of E2), before the finger metal is drawn again. A d1p to dp limit in ``make check-core``.
-     - Open. The drawing was reverted. The sizing on the drawn stage must judge whatever finger metal is drawn next.
+     - Open in part. The present finger metal (commit 98ab291) reads 9.98 fF and ``make check-core`` holds stage_core to 10 fF, with the planted fault drain_bus_low (11.11 fF). The second review found that 10 fF does not keep k at 1.2 under E2's margin (M16).
    * - M11
      - major
      - The input side of the attempt cost about 1 dB at ss: gp to d1p rose from 1.2 to 7.1 fF (about 3 fF from the gate stack pads 220 nm under each drain strip, the rest from the Metal4 strap), the gate resistance from 0.92 to 2.26 Ω (single-cut stacks), and the common-source drain junction from 12.16 to 23.04 µm² a side with wide drain columns.
      - Drain strips that stop at their lowest via, multi-cut gate stacks, and narrow drain columns where the current allows.
-     - Open, with M10.
+     - Open in part. On the present finger metal the gate resistance is 0.88 Ω and the drain junction 54.72 µm² a side against 51.68 µm² of the kit's defaults, but gp to d1p is 3.36 fF against 1.22 fF on the straps drawing (second review).
    * - M12
      - major
      - The check shared a column's current between stacked strips by sheet conductance, as if the vias had no resistance. With 9 Ω a Via2 (the kit's typical figure) and three or four cuts a column, Metal3 takes about 11% and Metal2 carries 2.69 and 2.73 mA/µm in the two rows of stage_core against 2.0, where the check read 79% and 85%.
@@ -363,3 +363,92 @@ To meet the current density check the compiler drew every column with a Metal2 a
 
 The reviewer also found the following. The extracted stage_core of the attempt cost about the same per transient point as before (11.9 to 13.3 against 12.3 to 15.0 ms). The lv drain peaked at 1.18 V at tt and 1.28 V at ff up to 4 to 6 dBm of input. The halves stayed mirror images and every strip reached its bus. The check compares currents at ff, −40 °C with limits rated at 105 °C; the same point at 105 °C draws 22.52 mA a side instead of 29.85 mA. With cascode_core at 1.6 µm fingers its extracted transient cost 3.9 to 4.0 ms a point against 1.38 ms, which the transient cost study would have had to repeat; the revert took the cell back to 4 µm fingers.
 
+
+Review of the present finger metal
+----------------------------------
+
+The finger metal was drawn again (commits 98ab291 and 61b319a): each net leaves its row on one side through Metal2 strips over its columns, the common-source sources rise through Via2 to a Metal3 sheet, and the cascode strips of d1p and dp overlap only as far as the current needs. One fresh reviewer read it with the architecture and this table, built the tree at 1bef4dd and the straps drawing at ac4a6cc, extracted stage_core from both with ``signoff extract``, and added every net-to-net capacitance of the extraction as a lumped capacitor to the per-finger schematic of the sized stage (the method gives the design file's 6.45 dB and 2.740 with no wiring added). Each figure is the least k over tt, ss and ff on the 3 by 3 bias grid and S21 at ss at 24 GHz, in ngspice. The reviewer's scripts were not kept in the project, so no committed run repeats these figures.
+
+.. list-table:: The sized stage with the wiring of the extracted stage_core
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Wiring
+     - k, allowance
+     - k, pre_layout=0
+     - S21, allowance
+     - S21, pre_layout=0
+   * - none
+     - 3.569
+     - 2.740
+     - 6.45 dB
+     - 7.77 dB
+   * - straps drawing (ac4a6cc)
+     - 3.057
+     - 2.142
+     - 2.92 dB
+     - 9.10 dB
+   * - present drawing
+     - 2.302
+     - 1.445
+     - 2.33 dB
+     - 9.02 dB
+   * - present drawing, couplings between RF nets times 1.5 (E2)
+     - 1.513
+     - 0.784
+     - 1.20 dB
+     - 8.80 dB
+   * - present drawing, d1p to dp couplings moved to s2p (the split node)
+     - 2.235
+     - 1.604
+     - 2.63 dB
+     - 8.84 dB
+   * - the same, times 1.5
+     - 1.685
+     - 1.167
+     - 1.73 dB
+     - 8.65 dB
+   * - present drawing, d1p to dp set to 6.57 fF
+     - 3.035
+     - 2.135
+     - 2.87 dB
+     - 8.89 dB
+
+Every least k lies at ff at or next to the quiescent point, between 16 and 21.25 GHz. The coupling from d1p to dp accounts for the whole fall of k. Without scaling, k crosses 1.2 between 8 fF (1.821) and 12 fF (1.130) of that coupling.
+
+.. list-table:: Findings of the review of the present finger metal
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - M16
+     - critical
+     - The 10 fF limit of ``make check-core`` was taken from M10 as the coupling that keeps k at 1.2 under E2's margin. It does not: with the couplings between RF nets scaled by 1.5 the least k is 0.784 without the allowance (1.167 with the node split), and with only d1p to dp at 15 fF it is 0.762.
+     - A limit set from a run of the sized stage with its extracted wiring scaled by 1.5 (about 7 fF by the review's runs), or the sizing judging the drawn stage directly.
+     - Open. The limit is kept at 10 fF, since easing it is not allowed and tightening it fails the present stage_core. In cascode_stage the node is split and the coupling over the cascode fingers lies on s2p; the sizing on the drawn stage must judge k on the extracted netlist with E2's margin.
+   * - M17
+     - major
+     - stage_core reads 9.983 fF against the 10 fF limit, a margin of 0.02 fF.
+     - A limit with margin in fF and in k (M16).
+     - Open, with M16.
+   * - M18
+     - major
+     - The sizing has no view that carries the extracted couplings, so the 0.59 dB of S21 and the fall of k from 2.142 to 1.445 reach no gate but the 10 fF row.
+     - The sizing judges its best candidates with the extracted wiring.
+     - Open, for the sizing on the drawn stage.
+   * - M19
+     - minor
+     - The vg2 couplings moved across the cascode: d1p to vg2 fell from 11.54 to 7.04 fF and dp to vg2 rose from 3.19 to 5.55 fF. vg2 was an ideal ground in these runs, so the effect on D6 is not shown.
+     - Carry it with D6 on the drawn stage.
+     - Open, with D6.
+   * - M20
+     - minor
+     - The vss pin of the LEF covers x = 25.67 to 83.61 µm of the 109.28 µm bottom edge, and the LEF does not say that the Metal3 sheet must be tied along the whole edge.
+     - State the tie in the LEF and the cell note.
+     - Open, with M14.
+
+The reviewer also found that the gate resistance fell to 0.884 Ω (0.923 Ω on the straps drawing), that gp to d1p at 3.36 fF costs 0.21 dB at ss and does not move k, that giving every finger its extracted drain junction raised S21 at ss by 0.15 dB and lowered k by 0.03, and that the resistance from the common-source drains to the cascode sources fell from 2.312 to 0.566 Ω. The resistances and junction sums are the reviewer's calculations from the extracted networks. The sized stage leaves the RF/CF feedback open (designs/stage.toml), so every k above is without it. The reviewer did not run ``make check-current``, ``make test``, ``signoff run``, a fault of its own for M13, the source drop at the sized bias, any transient, or a drawing with the node split.

@@ -86,7 +86,7 @@ The couplings between the RF nets of one side moved as follows from the straps d
 | d1p to dp | 2.36 | 3.63 | 2.02 | 1.92 | 6.57 | 9.98 |
 | gp to d1p | 0.30 | 1.01 | 0.24 | 1.79 | 1.22 | 3.36 |
 
-In stage_core the rise of d1p to dp lies in the Metal1 columns, which stand 0.55 µm apart now against 0.62 µm on the straps drawing, where the cascode strips overlap, and at the drain bus. The drain strips therefore run 1 µm past their Metal1 before they meet the bus; with the bus 0.1 µm above the columns (tests/faults/drain_bus_low.patch applied to a copy, then `make check-core`) it reads 11.11 fF, and `make check-core` holds stage_core to 10 fF, the figure that keeps k at 1.2 with the couplings scaled by 1.5 (design review, E2 and M10). The rise of gp to d1p lies at the ends of the wider drain columns, which face the gate rail and its strap 0.22 µm away. While the drawing was developed, drain strips reaching down to the rail strap read 5.96 fF and a full-width column end 4.03 fF, on intermediate states of the compiler that are not kept, so the drain column ends in one contact under narrow Metal1 and its strip starts above it. The contacts of two fingers, and so the wider columns, are what the current asks for (Current density below).
+In stage_core the rise of d1p to dp lies in the Metal1 columns, which stand 0.55 µm apart now against 0.62 µm on the straps drawing, where the cascode strips overlap, and at the drain bus. The drain strips therefore run 1 µm past their Metal1 before they meet the bus; with the bus 0.1 µm above the columns (tests/faults/drain_bus_low.patch applied to a copy, then `make check-core`) it reads 11.11 fF, and `make check-core` holds stage_core to 10 fF. That limit came from the first review of the finger metal; the second review found that it does not keep k at 1.2 with the couplings scaled by 1.5 (design review, M16). The rise of gp to d1p lies at the ends of the wider drain columns, which face the gate rail and its strap 0.22 µm away. While the drawing was developed, drain strips reaching down to the rail strap read 5.96 fF and a full-width column end 4.03 fF, on intermediate states of the compiler that are not kept, so the drain column ends in one contact under narrow Metal1 and its strip starts above it. The contacts of two fingers, and so the wider columns, are what the current asks for (Current density below).
 
 The wider columns also carry more junction. The diffusion areas that the extraction gives the d1p terminals (drains of the common-source fingers and sources of the cascode fingers) add up to 54.72 µm² a side in stage_core against 28.88 µm² on the straps drawing, and those of dp to 32.96 against 17.32 µm² (20.00 and 12.80 against 9.12 and 6.68 µm² in cascode_core). This capacitance lies from each node to the substrate, where the interstage spiral and the output transformer tune it out, while d1p to dp lies across the cascode, where it sets the least k (design review, E2 and M10).
 
