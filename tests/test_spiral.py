@@ -8,7 +8,7 @@ from aitch_bias.inductor import Spiral
 SIZED = Spiral("octagon", 61, 1, 2.5, 2)
 
 
-def drawn_cell(geometry, tmp_path=None):
+def drawn_cell(geometry):
     shapes = Shapes()
     drawn = spiral.draw(geometry, shapes, db.Point(0, 0), "right")
     layout = db.Layout()
@@ -35,6 +35,19 @@ def test_one_turn_short_fails():
     assert any(miss.startswith("turns") for miss in misses)
 
 
+@pytest.mark.parametrize("outer_um, agrees", [(61.015, True), (60.985, True), (61.025, False), (60.975, False)])
+def test_outer_diameter_just_inside_and_past_the_tolerance(outer_um, agrees):
+    layout, cell, drawn = drawn_cell(SIZED)
+    misses = spiral.compare(spiral.measure(layout, cell, drawn.marker), Spiral("octagon", outer_um, 1, 2.5, 2))
+    assert (misses == []) == agrees
+
+
+def test_leads_closer_than_tm2_b_are_refused():
+    with pytest.raises(spiral.SpiralError, match="TM2.b"):
+        spiral.draw(Spiral("octagon", 61, 1, 2.5, 1.99), Shapes(), db.Point(0, 0), "right")
+    spiral.draw(Spiral("octagon", 61, 1, 2.5, 2.0), Shapes(), db.Point(0, 0), "right")
+
+
 def test_wrong_width_fails():
     layout, cell, drawn = drawn_cell(SIZED)
     misses = spiral.compare(spiral.measure(layout, cell, drawn.marker), Spiral("octagon", 61, 1, 2.6, 2))
@@ -53,3 +66,24 @@ def test_missing_marker_metal_is_refused():
     cell.clear(layout.layer(*layers.TOPMETAL2))
     with pytest.raises(spiral.SpiralError, match="no TopMetal2"):
         spiral.measure(layout, cell, drawn.marker)
+
+
+def test_missing_pin_box_is_refused():
+    layout, cell, drawn = drawn_cell(SIZED)
+    pins = cell.shapes(layout.layer(*layers.IND_PIN))
+    pins.erase(next(iter(pins.each())))
+    with pytest.raises(spiral.SpiralError, match="IND pin boxes"):
+        spiral.measure(layout, cell, drawn.marker)
+
+
+def test_mirrored_spiral_matches_its_model():
+    shapes = Shapes()
+    drawn = spiral.draw(SIZED, shapes, db.Point(0, 0), "left")
+    layout = db.Layout()
+    cell = layout.create_cell("probe")
+    for layer, items in shapes.boxes.items():
+        region = db.Region()
+        for item in items:
+            region.insert(item)
+        cell.shapes(layout.layer(*layer)).insert(region.merged())
+    assert spiral.compare(spiral.measure(layout, cell, drawn.marker), SIZED) == []

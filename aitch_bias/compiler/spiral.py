@@ -1,16 +1,15 @@
 """The interstage spiral on TopMetal2, with the marker layers that the kit's LVS deck reads as an
 inductor2, and the comparison of a drawn spiral with the geometry that its model was given."""
 
-import math
 from dataclasses import dataclass
 
 import klayout.db as db
 
 from . import layers
 from .tiler import grid, nm
-from ..inductor import Spiral, describe
+from ..inductor import TM2_A_UM, TM2_B_UM, Spiral, describe
+from ..transformer import TAN
 
-TAN = math.tan(math.pi / 8)
 MARKER_MARGIN = 1000      # IND marker beyond the outer turn, away from the leads
 LEAD_IN = 3000            # leads inside the marker, from the outer turn to the marker edge
 PORT_HALF = 1000          # IND pin box each side of the marker edge
@@ -52,6 +51,11 @@ def check_drawable(spiral, where):
     if spiral.turns != 1:
         raise SpiralError(f"{where}: cannot draw the {describe(spiral)}: the generator draws one turn, with "
                           f"both leads on one side and no underpass")
+    if spiral.width_um < TM2_A_UM - 5e-4:
+        raise SpiralError(f"{where}: width_um {spiral.width_um:g} is below TM2.a; allowed width_um >= {TM2_A_UM:.2f}")
+    if spiral.spacing_um < TM2_B_UM - 5e-4:
+        raise SpiralError(f"{where}: spacing_um {spiral.spacing_um:g}, the gap between the leads, is below TM2.b; "
+                          f"allowed spacing_um >= {TM2_B_UM:.2f}")
     if spiral.shape not in ("octagon", "square"):
         raise SpiralError(f"{where}: cannot draw shape {spiral.shape!r}; allowed octagon or square")
     apothem = nm(spiral.outer_um / 2)
@@ -135,7 +139,7 @@ class Measured:
 def measure(layout, cell, marker):
     """Read the spiral inside `marker` (a box in the cell's nm) from the GDS: the turns crossed by
     the line through its centre on the side away from the leads, the outer diameter across that
-    line, the width of the outer turn there, and the gap between the leads at the marker edge."""
+    line, the width of the outer turn there, and the gap between its two leads at the marker edge."""
     metal = db.Region(cell.begin_shapes_rec(layout.layer(*layers.TOPMETAL2))) & db.Region(marker)
     metal.merge()
     pins = db.Region(cell.begin_shapes_rec(layout.layer(*layers.IND_PIN))) & db.Region(marker)
@@ -165,7 +169,14 @@ def measure(layout, cell, marker):
         gaps = [abs(b[0] - a[1]) if on_right else abs(a[0] - b[1]) for a, b in zip(crossings, crossings[1:])]
         spacing = min(gaps)
     else:
-        spacing = pin_boxes[1].bottom - pin_boxes[0].top
+        # the gap between the two leads where they cross the marker edge
+        edge = marker.right - 1 if on_right else marker.left
+        leads = sorted((piece.bbox() for piece in (metal & db.Region(db.Box(edge, marker.bottom, edge + 1,
+                                                                             marker.top))).each()),
+                       key=lambda box: box.bottom)
+        if len(leads) != 2:
+            raise SpiralError(f"{len(leads)} TopMetal2 leads cross the marker edge at {marker}; a spiral has 2")
+        spacing = leads[1].bottom - leads[0].top
     return Measured(turns, outer / 1000, width / 1000, spacing / 1000, inner / 1000)
 
 
