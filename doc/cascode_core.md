@@ -163,6 +163,6 @@ The straps drawing of cascode_core at 1.6 µm was read from the compiler of comm
 ## Known limits
 
 - Each pair is drawn as one row. stage_core is 109.3 µm long and 9.5 µm high, 39% longer than on the straps drawing, because every column is wider. Folding a pair into several rows is not built yet.
-- The extracted devices carry pre_layout=0. At the gates the extraction gives about a fifth less capacitance than the schematic, and at the drains it gave 19.1 fF against 29.8 fF on the 4 µm straps drawing (the study Transient cost of the extracted cascode core), because the drawing carries less drain wiring than the model's allowance assumes. On stage_core the same holds at a larger scale (design review, M1).
+- The extracted devices carry pre_layout=0. At the gates of cascode_core and stage_core the extraction gives about a fifth less capacitance than the schematic, while on cascode_core_1um the extracted gate capacitance is close to the schematic's. At the drains of cascode_core it gave 19.1 fF against 29.8 fF on the 4 µm straps drawing (the study Transient cost of the extracted cascode core), because the drawing carries less drain wiring than the model's allowance assumes. On stage_core the drains show the same at a larger scale (design review, M1).
 - The finger metal carries the current of the operating points that the check reads, the quiescent bias and the top of the bias grid. The currents under RF drive wait for the power bench.
 - The cascode gate rail is Metal1 fed from both cell edges; its resistance has not been read from the extraction.
